@@ -1,0 +1,31 @@
+import sys
+from pathlib import Path
+
+from jedom import rules as rule_table
+from jedom import template as row_template
+from jedom.layout import Cell
+
+NAME = "PHY_X_X_TAP_X1"
+
+
+def build(rules=None, template=None):
+    rules = rules or rule_table.load()
+    template = template or row_template.load_checked(rules=rules)
+    cell = Cell(NAME, template["tap"]["sites"], rules, template)
+    r, t = cell.rules, cell.t
+    cell.frame()
+
+    # TIES
+    # The P+ tie sits across the VSS rail and the N+ tie across the VDD rail, each shared with the flipped row.
+    half = t["tap"]["tie_height"] / 2
+    x0, x1 = r["Act.b"] / 2, cell.width - r["Act.b"] / 2
+    cell.rect("Activ", x0, -half, x1, half)
+    cell.rect("pSD", 0, -half - r["pSD.c1"], cell.width, half + r["pSD.c1"])
+    cell.contact_row(0, x0, x1)
+    cell.rect("Activ", x0, cell.height - half, x1, cell.height + half)
+    cell.contact_row(cell.height, x0, x1)
+    return cell
+
+
+if __name__ == "__main__":
+    build().write(sys.argv[1])

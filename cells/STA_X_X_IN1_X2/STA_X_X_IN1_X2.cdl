@@ -1,0 +1,5 @@
+.SUBCKT STA_X_X_IN1_X2 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=2
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=3.12u l=0.17u ng=2
+.ENDS

@@ -1,0 +1,291 @@
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from jedom import rules as rule_table
+from jedom import template as row_template
+
+ROOT = Path(__file__).resolve().parent.parent
+LAYERS = ROOT / "tech" / "layers.toml"
+NM = 1000
+
+
+class LayoutError(Exception):
+    pass
+
+
+def load_layers(path=LAYERS):
+    return {name: tuple(pair) for name, pair in tomllib.loads(Path(path).read_text())["layer"].items()}
+
+
+def nm(value):
+    return int(round(value * NM))
+
+
+@dataclass
+class Rect:
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+
+@dataclass
+class Mos:
+    kind: str
+    length: float
+    width: float
+    active: Rect
+    gates: list
+    strips: dict = field(default_factory=dict)
+
+
+class Cell:
+    """One row cell on the jedom template, drawn in um on the kit's layers."""
+
+    def __init__(self, name, sites, rules=None, template=None):
+        self.rules = rules or rule_table.load()
+        self.t = template or row_template.load_checked(rules=self.rules)
+        self.layers = load_layers()
+        self.name = name
+        self.sites = sites
+        self.width = round(sites * self.t["site"]["width"], 3)
+        self.height = self.t["site"]["height"]
+        self.cell = gdstk.Cell(name)
+        self.pins = {}
+        self.obstructions = []
+        self.labels = {}
+        self.devices = []
+        self.grid = nm(self.rules["grid"])
+
+    # PRIMITIVES
+
+    def snap_check(self, *values):
+        for value in values:
+            if nm(value) % self.grid:
+                raise LayoutError(f"{self.name}: {value} um is off the {self.rules['grid']} um grid")
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.snap_check(x0, y0, x1, y1)
+        number, datatype = self.layers[layer]
+        self.cell.add(gdstk.rectangle((nm(x0), nm(y0)), (nm(x1), nm(y1)), layer=number, datatype=datatype))
+        return Rect(x0, y0, x1, y1)
+
+    def text(self, layer, string, x, y):
+        number, datatype = self.layers[layer]
+        self.cell.add(gdstk.Label(string, (nm(x), nm(y)), layer=number, texttype=datatype))
+
+    def metal1(self, x0, y0, x1, y1):
+        return self.rect("Metal1", x0, y0, x1, y1)
+
+    def contact(self, x, y):
+        half = self.rules["Cnt.a"] / 2
+        return self.rect("Cont", x - half, y - half, x + half, y + half)
+
+    # FRAME
+
+    def frame(self):
+        """Boundary, rails, NWell and pSD, as every cell of the template has them."""
+        t, w, h = self.t, self.width, self.height
+        self.rect("prBoundary", 0, 0, w, h)
+        half = t["rails"]["width"] / 2
+        self.pin("VSS", self.metal1(0, -half, w, half), label_at=(w / 2, 0))
+        self.pin("VDD", self.metal1(0, h - half, w, h + half), label_at=(w / 2, h))
+        side = t["nwell"]["side"]
+        self.rect("NWell", -side, t["nwell"]["bottom"], w + side, t["nwell"]["top"])
+        side = t["psd"]["side"]
+        self.rect("pSD", -side, t["psd"]["bottom"], w + side, t["psd"]["top"])
+
+    # TRACKS
+
+    def track_x(self, index):
+        return round(self.t["vertical"]["offset"] + index * self.t["vertical"]["pitch"], 3)
+
+    def track_y(self, index):
+        return round(self.t["metal1"]["first_track"] + index * self.t["metal1"]["pitch"], 3)
+
+    def landing(self):
+        """Half sizes of the Metal1 that a Via1 needs, along and across the pin."""
+        via = self.rules["V1.a"] / 2
+        return via + self.rules["V1.c1"], via + self.rules["V1.c"]
+
+    # TRANSISTORS
+
+    def mos(self, kind, gates, length, width, nets, bottom=None, top=None):
+        """A row of fingers on one Activ strip.
+
+        gates are the x centres of the fingers; nets name the diffusion before,
+        between and after them, None where two fingers share an uncontacted node.
+        """
+        r = self.rules
+        if len(nets) != len(gates) + 1:
+            raise LayoutError(f"{self.name}: {len(gates)} gates need {len(gates) + 1} diffusion nets")
+        if length < r["Gat.a"] - 1e-9:
+            raise LayoutError(f"{self.name}: gate length {length} is under Gat.a")
+        band = self.t["nmos"] if kind == "n" else self.t["pmos"]
+        if bottom is None:
+            bottom = band["bottom"] if kind == "n" else round(band["top"] - width, 3)
+        top = round(bottom + width, 3)
+        if bottom < band["bottom"] - 1e-9 or top > band["top"] + 1e-9:
+            raise LayoutError(f"{self.name}: {kind}MOS Activ {bottom} to {top} leaves its band")
+
+        reach = r["Cnt.a"] / 2 + r["Cnt.f"] + length / 2
+        edge = r["Cnt.a"] / 2 + r["Cnt.c"]
+        columns = []
+        for index, net in enumerate(nets):
+            if index == 0:
+                x = gates[0] - reach
+            elif index == len(gates):
+                x = gates[-1] + reach
+            else:
+                x = (gates[index - 1] + gates[index]) / 2
+                gap = gates[index] - gates[index - 1] - length
+                need = 2 * r["Cnt.f"] + r["Cnt.a"] if net else r["Gat.b"]
+                if gap < need - 1e-9:
+                    raise LayoutError(f"{self.name}: fingers {gap:.3f} um apart need {need:.3f}")
+            columns.append((round(x, 3), net))
+
+        x0 = round(columns[0][0] - edge, 3) if nets[0] else round(gates[0] - length / 2 - r["Act.c"], 3)
+        x1 = round(columns[-1][0] + edge, 3) if nets[-1] else round(gates[-1] + length / 2 + r["Act.c"], 3)
+        active = self.rect("Activ", x0, bottom, x1, top)
+        if (x1 - x0) * width < r["Act.d"]:
+            raise LayoutError(f"{self.name}: Activ area under Act.d")
+
+        device = Mos(kind, length, width, active, [])
+        cap = r["Gat.c"]
+        for x in gates:
+            device.gates.append(self.rect("GatPoly", x - length / 2, bottom - cap, x + length / 2, top + cap))
+        for x, net in columns:
+            if net:
+                device.strips.setdefault(net, []).append(self.contact_column(x, bottom, top))
+        self.devices.append(device)
+        return device
+
+    def contact_column(self, x, bottom, top):
+        """Contacts on one diffusion column, spread over the Activ, under a Metal1 strip."""
+        r = self.rules
+        size, space, inset = r["Cnt.a"], r["Cnt.b"], r["Cnt.c"]
+        room = top - bottom - 2 * inset
+        count = int((room - size) / (size + space) + 1e-9) + 1
+        if room < size - 1e-9:
+            raise LayoutError(f"{self.name}: no room for a contact at x = {x}")
+        pitch = size + space
+        span = size + (count - 1) * pitch
+        first = (nm(bottom + (top - bottom - span) / 2 + size / 2) // self.grid) * self.grid / NM
+        ys = [round(first + i * pitch, 3) for i in range(count)]
+        for y in ys:
+            self.contact(x, y)
+        half = size / 2
+        cap = r["M1.c1"]
+        return self.metal1(x - half, ys[0] - half - cap, x + half, ys[-1] + half + cap)
+
+    def contact_row(self, y, x0, x1):
+        """Contacts along a tie, spread over its Activ from x0 to x1."""
+        r = self.rules
+        size, space, inset = r["Cnt.a"], r["Cnt.b"], r["Cnt.c"]
+        room = x1 - x0 - 2 * inset
+        if room < size - 1e-9:
+            raise LayoutError(f"{self.name}: no room for a contact at y = {y}")
+        count = int((room - size) / (size + space) + 1e-9) + 1
+        pitch = size + space
+        span = size + (count - 1) * pitch
+        first = (nm(x0 + (x1 - x0 - span) / 2 + size / 2) // self.grid) * self.grid / NM
+        xs = [round(first + i * pitch, 3) for i in range(count)]
+        for x in xs:
+            self.contact(x, y)
+        return xs
+
+    def gate_contact(self, x, y):
+        """A contact on a GatPoly pad, with the Metal1 that covers it."""
+        r = self.rules
+        half = r["Cnt.a"] / 2
+        pad = half + r["Cnt.d"]
+        self.rect("GatPoly", x - pad, y - pad, x + pad, y + pad)
+        self.contact(x, y)
+        return Rect(x - half, y - half, x + half, y + half)
+
+    # PINS AND LABELS
+
+    def pin(self, net, rect, label_at=None):
+        self.rect("Metal1.pin", rect.x0, rect.y0, rect.x1, rect.y1)
+        self.pins.setdefault(net, []).append(rect)
+        if net not in self.labels:
+            x, y = label_at or (rect.cx, rect.cy)
+            self.text("Metal1.text", net, x, y)
+            self.labels[net] = (x, y)
+        return rect
+
+    def net_metal(self, net, rect):
+        """Metal1 of a pin's net that is not drawn on the pin layer, such as a source strip."""
+        self.pins.setdefault(net, []).append(rect)
+        return rect
+
+    def signal_pin(self, net, track, column, x0=None, x1=None):
+        """A horizontal Metal1 pin on a signal track that covers one vertical track crossing."""
+        along, across = self.landing()
+        x, y = self.track_x(column), self.track_y(track)
+        left = x - along if x0 is None else min(x0, x - along)
+        right = x + along if x1 is None else max(x1, x + along)
+        half = max(across, self.rules["M1.a"] / 2)
+        half = (nm(half) + self.grid - 1) // self.grid * self.grid / NM
+        short = self.rules["M1.d"] / (2 * half) - (right - left)
+        if short > 0:
+            grow = (nm(short) + self.grid - 1) // self.grid * self.grid / NM
+            if x1 is None:
+                right = round(right + grow, 3)
+            else:
+                left = round(left - grow, 3)
+        rect = self.metal1(left, y - half, right, y + half)
+        return self.pin(net, rect, label_at=(x, y))
+
+    def inner_label(self, net, x, y):
+        """A Metal1 text label for an inner net, so benches can probe it. It is not a LEF pin."""
+        self.text("Metal1.text", net, x, y)
+        self.labels[net] = (x, y)
+
+    def obstruct(self, layer, rect):
+        self.obstructions.append((layer, rect))
+
+    # OUTPUT
+
+    def check_sides(self):
+        """Metal1, GatPoly and Activ keep half their spacing from the cell sides."""
+        limits = {"Metal1": self.rules["M1.b"] / 2, "GatPoly": self.rules["Gat.b"] / 2, "Activ": self.rules["Act.b"] / 2}
+        numbers = {self.layers[name]: name for name in limits}
+        for polygon in self.cell.polygons:
+            name = numbers.get((polygon.layer, polygon.datatype))
+            if not name:
+                continue
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if name == "Metal1" and (y1 <= nm(self.t["rails"]["width"] / 2) or y0 >= nm(self.height - self.t["rails"]["width"] / 2)):
+                continue
+            if x0 < nm(limits[name]) - 1 or x1 > nm(self.width - limits[name]) + 1:
+                raise LayoutError(f"{self.name}: {name} at x {x0 / NM} to {x1 / NM} is closer than {limits[name]} to a side")
+
+    def write(self, build):
+        """Writes build/gds/NAME.gds and build/lef/NAME.lef."""
+        from jedom import lef
+
+        self.check_sides()
+        build = Path(build)
+        library = gdstk.Library("jedom", unit=1e-9, precision=1e-9)
+        library.add(self.cell)
+        gds = build / "gds" / f"{self.name}.gds"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        library.write_gds(str(gds))
+        abstract = build / "lef" / f"{self.name}.lef"
+        abstract.parent.mkdir(parents=True, exist_ok=True)
+        abstract.write_text(lef.cell_lef(self, ROOT / "cells" / self.name / f"{self.name}.cdl"))
+        return gds
