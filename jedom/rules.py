@@ -40,7 +40,7 @@ def _rule_at_line(text, line):
     for number, row in enumerate(text.splitlines(), start=1):
         if number > line:
             break
-        found = re.match(r'\s*\[rule\."([^"]+)"\]', row)
+        found = re.match(r'\s*\[rule\."([^"]+)"', row)
         if found:
             name = found.group(1)
     return name
@@ -96,8 +96,8 @@ def load(path=RULES):
     if unknown:
         raise RuleError(f"{path}: unknown table {unknown[0]}")
     entries = data.get("rule")
-    if not entries:
-        raise RuleError(f"{path}: no rules")
+    if not isinstance(entries, dict) or not entries:
+        raise RuleError(f"{path}: no table of rules")
     for name, entry in entries.items():
         _check(name, entry)
     return Rules(entries, path.name)

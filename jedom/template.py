@@ -25,7 +25,7 @@ def load(path=TEMPLATE):
         raise TemplateError(f"template {path.name} does not parse ({error})") from None
     for group, key in NUMBERS:
         value = data.get(group, {}).get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise TemplateError(f"template {group}.{key}: {value!r} is not a number")
     return data
 
@@ -162,6 +162,8 @@ def checks(rules, t):
         Check("M1.e", "VSS rail to the first Metal1 track", t["metal1"]["first_track"] - wire - rail, rules["M1.e"]),
         Check("M1.e", "last Metal1 track to the VDD rail", h - rail - t["metal1"]["last_track"] - wire, rules["M1.e"]),
         Check("M1.a", "rail width", t["rails"]["width"], rules["M1.a"]),
+        Check("M1.b", "Via1 landings on neighbouring Metal1 tracks",
+              t["metal1"]["pitch"] - (rules["V1.a"] + 2 * rules["V1.c"]), rules["M1.b"]),
         Check("pSD.j", "pSD to the highest NMOS gate", psd["bottom"] - nmos["top"], rules["pSD.j"]),
         Check("NW.d", "NWell to the highest NMOS Activ", nwell["bottom"] - nmos["top"], rules["NW.d"]),
         Check("NW.c", "NWell enclosure of the lowest PMOS Activ", pmos["bottom"] - nwell["bottom"], rules["NW.c"]),

@@ -1,0 +1,67 @@
+CELLS := STA_X_X_IN1_X2 PHY_X_X_TAP_X1
+CHARACTERISED := STA_X_X_IN1_X2
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+
+PYTHON := .venv/bin/python
+RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
+TECH := tech/rules.toml tech/template.toml tech/layers.toml
+DRAWING := $(wildcard jedom/*.py)
+CHARACTERISER := $(wildcard jedom/char/*.py)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/jedom_site.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBERTY := $(CORNERS:%=build/lib/jedom_%.lib)
+VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
+
+.PHONY: all test views clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: $(GDS) $(LEF) $(LIBERTY) $(VERILOG)
+
+# PYTHON ENVIRONMENT
+.venv/stamp: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# LAYOUT AND ABSTRACTS
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.py cells/$$*/$$*.cdl $(TECH) $(DRAWING) .venv/stamp
+	$(RUN) cells/$*/$*.py build
+
+build/lef/jedom_site.lef: tech/template.toml jedom/lef.py .venv/stamp
+	mkdir -p build/lef
+	$(RUN) -c "from jedom import lef, template; print(lef.site_lef(template.load()), end='')" > $@
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract signoff/jedom.toml $*
+
+# CHARACTERISATION
+build/char/stamp: $(CHARACTERISED:%=build/extracted/%.spice) $(foreach cell,$(CHARACTERISED),cells/$(cell)/$(cell).toml) $(CHARACTERISER) signoff/jedom.limits.toml
+	rm -rf build/char
+	$(RUN) -m jedom.char $(CHARACTERISED)
+	touch $@
+
+$(LIBERTY) &: build/char/stamp jedom/liberty.py $(CHARACTERISED:%=build/lef/%.lef)
+	$(RUN) -m jedom.liberty $(CHARACTERISED)
+
+$(VERILOG) &: build/lib/jedom_typ_1p20V_25C.lib jedom/verilog.py
+	$(RUN) -m jedom.verilog $(CHARACTERISED)
+
+# COMMITTED VIEWS
+views: all
+	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/; done
+	for cell in $(CHARACTERISED); do cp build/verilog/$$cell.v cells/$$cell/; done
+	cp build/lef/jedom_site.lef tech/
+	cp $(LIBERTY) lib/
+
+# TESTS AND SIGN-OFF
+test: all
+	$(RUN) -m pytest -q tests
+	signoff run signoff/jedom.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

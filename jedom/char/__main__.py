@@ -1,0 +1,46 @@
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from jedom.char import cell as cells
+from jedom.char import combinational
+from jedom.char.spice import CharError, Runner, corners
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m jedom.char")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--out", default="build/char")
+    parser.add_argument("--corner", action="append", help="corner name; all corners of the limits by default")
+    args = parser.parse_args(argv)
+
+    chosen = [c for c in corners() if not args.corner or c.name in args.corner]
+    if args.corner and len(chosen) != len(args.corner):
+        raise CharError(f"unknown corner among {args.corner}")
+    out = Path(args.out)
+    runner = Runner(out / "work")
+    started = time.process_time()
+    for name in args.cells:
+        spec = cells.load(name)
+        netlist = Path(args.extracted) / f"{name}.spice"
+        if not netlist.is_file():
+            raise CharError(f"{name}: extracted netlist {netlist} is missing")
+        for corner in chosen:
+            result = combinational.characterise(spec, corner, netlist, runner)
+            path = out / corner.name / f"{name}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(result, indent=1) + "\n")
+            print(f"{name} {corner.name}: {path}")
+    print(f"transient runs: {runner.count}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except CharError as error:
+        sys.exit(f"characterisation stopped: {error}")

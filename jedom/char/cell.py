@@ -1,0 +1,136 @@
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from jedom.char.spice import CharError
+
+ROOT = Path(__file__).resolve().parents[2]
+SENSES = ("positive_unate", "negative_unate")
+SUPPLIES = ("VDD", "VSS")
+
+
+@dataclass
+class Arc:
+    related: str
+    pin: str
+    sense: str
+
+
+@dataclass
+class CellSpec:
+    name: str
+    ports: list
+    directions: dict
+    functions: dict
+    arcs: list
+    slews: list
+    loads: list
+    footprint: str = ""
+    settle_ns_per_pf: float = 40.0
+    drive_kohm: float = 1.5
+
+    @property
+    def inputs(self):
+        return [port for port in self.ports if self.directions[port] == "input"]
+
+    @property
+    def outputs(self):
+        return [port for port in self.ports if self.directions[port] == "output"]
+
+    def states(self):
+        """Every input combination, as dicts of 0 and 1."""
+        for values in itertools.product((0, 1), repeat=len(self.inputs)):
+            yield dict(zip(self.inputs, values))
+
+
+def _ascending(name, values, what):
+    if not values or any(not isinstance(v, (int, float)) or isinstance(v, bool) for v in values):
+        raise CharError(f"{name}: {what} index is not a list of numbers")
+    if any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
+        raise CharError(f"{name}: {what} index must rise from above zero")
+    return [float(v) for v in values]
+
+
+def ports_of(cdl, name):
+    text = Path(cdl).read_text()
+    found = re.search(rf"^\.SUBCKT\s+{name}\s+([^\n]*)$", text, re.M | re.I)
+    if not found:
+        raise CharError(f"{cdl}: no subcircuit {name}")
+    return found.group(1).split()
+
+
+def load(name, folder=None):
+    folder = Path(folder or ROOT / "cells" / name)
+    path = folder / f"{name}.toml"
+    if not path.is_file():
+        raise CharError(f"{name}: no characterisation file {path}")
+    data = tomllib.loads(path.read_text())
+    ports = ports_of(folder / f"{name}.cdl", name)
+
+    directions, functions = {}, {}
+    for pin, entry in data.get("pin", {}).items():
+        if pin not in ports:
+            raise CharError(f"{name}: pin {pin} is not a port of the schematic")
+        if entry.get("direction") not in ("input", "output"):
+            raise CharError(f"{name}: pin {pin} has no direction")
+        directions[pin] = entry["direction"]
+        if entry["direction"] == "output":
+            if not entry.get("function"):
+                raise CharError(f"{name}: output {pin} has no function")
+            functions[pin] = entry["function"]
+    signals = [port for port in ports if port not in SUPPLIES]
+    missing = [port for port in signals if port not in directions]
+    if missing:
+        raise CharError(f"{name}: no entry for {', '.join(missing)}")
+
+    arcs = []
+    for entry in data.get("arc", []):
+        arc = Arc(entry.get("related"), entry.get("pin"), entry.get("sense"))
+        if directions.get(arc.related) != "input" or directions.get(arc.pin) != "output":
+            raise CharError(f"{name}: arc {arc.related} to {arc.pin} does not run from an input to an output")
+        if arc.sense not in SENSES:
+            raise CharError(f"{name}: arc {arc.related} to {arc.pin} has sense {arc.sense!r}")
+        arcs.append(arc)
+
+    index = data.get("index", {})
+    return CellSpec(
+        name=name,
+        ports=signals,
+        directions=directions,
+        functions=functions,
+        arcs=arcs,
+        slews=_ascending(name, index.get("slew_ns"), "slew") if arcs else [],
+        loads=_ascending(name, index.get("load_pf"), "load") if arcs else [],
+        footprint=data.get("footprint", ""),
+        settle_ns_per_pf=float(data.get("settle_ns_per_pf", 40.0)),
+        drive_kohm=float(data.get("drive_kohm", 1.5)),
+    )
+
+
+# FUNCTIONS
+
+def evaluate(function, state):
+    """Boolean value of a Liberty function for a state of 0 and 1."""
+    expression = function.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+    expression = re.sub(r"\b([A-Za-z_]\w*)\b", lambda m: m.group(1) if m.group(1) in ("not", "and", "or") else f"_{m.group(1)}", expression)
+    names = {f"_{pin}": bool(value) for pin, value in state.items()}
+    try:
+        return int(bool(eval(expression, {"__builtins__": {}}, names)))
+    except (NameError, SyntaxError) as error:
+        raise CharError(f"function {function!r} cannot be evaluated: {error}") from None
+
+
+def sensitising(spec, arc):
+    """A side-input state in which the related pin alone moves the output, the first in order."""
+    others = [pin for pin in spec.inputs if pin != arc.related]
+    for values in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, values))
+        low = evaluate(spec.functions[arc.pin], {**side, arc.related: 0})
+        high = evaluate(spec.functions[arc.pin], {**side, arc.related: 1})
+        if low != high:
+            if (high > low) != (arc.sense == "positive_unate"):
+                raise CharError(f"{spec.name}: arc {arc.related} to {arc.pin} is not {arc.sense} with {side}")
+            return side
+    raise CharError(f"{spec.name}: {arc.related} never moves {arc.pin}")

@@ -1,0 +1,168 @@
+from jedom.char import cell as cells
+from jedom.char.spice import CharError, header
+
+# Slew thresholds and the ramp that makes a given 20% to 80% slew.
+LOW, HIGH = 0.2, 0.8
+START_NS = 0.2
+REFERENCE = (3, 3)
+
+
+def ramp(slew):
+    return slew / (HIGH - LOW)
+
+
+def node(pin):
+    return pin.lower()
+
+
+def instance(spec):
+    return f"Xdut {' '.join(node(p) for p in spec.ports)} vdd vss {spec.name}"
+
+
+def supplies(corner):
+    return [f"Vvdd vdd 0 {corner.vdd:g}", "Vvss vss 0 0"]
+
+
+def step(spec, edge, load):
+    """Largest time step, a tenth of the faster of the input ramp and the output's RC.
+
+    The default step of ngspice lets its error control skip over a 30 ps output edge
+    by several picoseconds, so the step is bounded by the edges the run must resolve.
+    A slow ramp sharpens the output by no more than its gain, taken as twenty.
+    """
+    output = max(spec.drive_kohm * (load + 0.002), edge / 20)
+    return min(max(min(edge, output) / 10, 0.0005), 0.02)
+
+
+def arc_deck(spec, arc, side, corner, netlist, slew, load):
+    """One run: the related pin rises and then falls, the output answers each edge."""
+    vdd = corner.vdd
+    edge = ramp(slew)
+    settle = 2 * edge + 1.0 + spec.settle_ns_per_pf * load
+    first = START_NS
+    second = first + edge + settle
+    stop = second + edge + settle
+    outward = "rise" if arc.sense == "positive_unate" else "fall"
+    backward = "fall" if outward == "rise" else "rise"
+
+    lines = [header(f"{spec.name} {arc.related} to {arc.pin}, slew {slew} ns, load {load} pF, {corner.name}",
+                    corner, netlist)]
+    lines += supplies(corner)
+    for pin in spec.inputs:
+        if pin == arc.related:
+            points = [0, 0, first, 0, first + edge, vdd, second, vdd, second + edge, 0]
+            pwl = " ".join(f"{value:.6g}n" if index % 2 == 0 else f"{value:.6g}" for index, value in enumerate(points))
+            lines.append(f"V{node(pin)} {node(pin)} 0 PWL({pwl})")
+        else:
+            lines.append(f"V{node(pin)} {node(pin)} 0 {vdd * side[pin]:g}")
+    lines.append(instance(spec))
+    lines.append(f"Cload {node(arc.pin)} 0 {load:g}p")
+    lines.append(f".tran {step(spec, edge, load):.4g}n {stop:.6g}n 0 {step(spec, edge, load):.4g}n")
+
+    related, out = node(arc.related), node(arc.pin)
+    middle = 0.5 * vdd
+    low, high = LOW * vdd, HIGH * vdd
+    lines += [
+        f".meas tran delay_first trig v({related}) val={middle:g} rise=1 targ v({out}) val={middle:g} {outward}=1",
+        f".meas tran delay_second trig v({related}) val={middle:g} fall=1 targ v({out}) val={middle:g} {backward}=1",
+    ]
+    for which, sense in (("first", outward), ("second", backward)):
+        start, end = (low, high) if sense == "rise" else (high, low)
+        lines.append(f".meas tran slew_{which} trig v({out}) val={start:g} {sense}=1 targ v({out}) val={end:g} {sense}=1")
+    lines += [
+        f".meas tran supply_first integ i(vvdd) from={first:.6g}n to={second:.6g}n",
+        f".meas tran supply_second integ i(vvdd) from={second:.6g}n to={stop:.6g}n",
+        f".meas tran input_first integ i(v{related}) from={first:.6g}n to={second:.6g}n",
+        f".meas tran input_second integ i(v{related}) from={second:.6g}n to={stop:.6g}n",
+        ".end",
+        "",
+    ]
+    measures = ["delay_first", "delay_second", "slew_first", "slew_second",
+                "supply_first", "supply_second", "input_first", "input_second"]
+    timing = {"first": first, "second": second, "stop": stop, "outward": outward}
+    return "\n".join(lines), measures, timing
+
+
+def leakage_deck(spec, corner, netlist, state):
+    lines = [header(f"{spec.name} leakage, {state}, {corner.name}", corner, netlist)]
+    lines += supplies(corner)
+    for pin in spec.inputs:
+        lines.append(f"V{node(pin)} {node(pin)} 0 {corner.vdd * state[pin]:g}")
+    lines.append(instance(spec))
+    lines += [".control", "op"]
+    lines.append(f"let supply_power = -i(vvdd) * {corner.vdd:g}")
+    inputs = " + ".join(f"(-i(v{node(pin)}) * {corner.vdd * state[pin]:g})" for pin in spec.inputs) or "0"
+    lines.append(f"let input_power = {inputs}")
+    lines += ["print supply_power", "print input_power", ".endc", ".end", ""]
+    return "\n".join(lines), ["supply_power", "input_power"]
+
+
+def key(state):
+    return tuple(sorted(state.items()))
+
+
+def when(spec, state):
+    terms = [pin if value else f"!{pin}" for pin, value in state.items()]
+    return "&".join(terms)
+
+
+def characterise(spec, corner, netlist, runner):
+    vdd = corner.vdd
+
+    # LEAKAGE
+    states = list(spec.states())
+    jobs = [(f"{spec.name}.{corner.name}.leak{index}", *leakage_deck(spec, corner, netlist, state))
+            for index, state in enumerate(states)]
+    leakage = []
+    for state, values in zip(states, runner.run(jobs)):
+        supply, driven = values["supply_power"] * 1e12, values["input_power"] * 1e12
+        leakage.append({"when": when(spec, state), "state": state, "supply_pw": supply, "input_pw": driven,
+                        "power_pw": supply + driven})
+    by_state = {key(item["state"]): item["supply_pw"] for item in leakage}
+
+    # ARCS
+    arcs, pins = [], {}
+    for arc in spec.arcs:
+        side = cells.sensitising(spec, arc)
+        points = [(i, j) for i in range(len(spec.slews)) for j in range(len(spec.loads))]
+        jobs, timings = [], []
+        for i, j in points:
+            deck, measures, timing = arc_deck(spec, arc, side, corner, netlist, spec.slews[i], spec.loads[j])
+            jobs.append((f"{spec.name}.{corner.name}.{arc.related}{arc.pin}.{i}{j}", deck, measures))
+            timings.append(timing)
+        results = runner.run(jobs)
+
+        shape = [[0.0] * len(spec.loads) for _ in spec.slews]
+        tables = {key: [row[:] for row in shape] for key in
+                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        settled = {"first": key({**side, arc.related: 1}), "second": key({**side, arc.related: 0})}
+        for (i, j), values, timing in zip(points, results, timings):
+            load = spec.loads[j]
+            for which in ("first", "second"):
+                sense = timing["outward"] if which == "first" else ("fall" if timing["outward"] == "rise" else "rise")
+                delay, slew = values[f"delay_{which}"], values[f"slew_{which}"]
+                if delay <= 0 or slew <= 0:
+                    raise CharError(f"{spec.name} {arc.related} to {arc.pin} at {corner.name}: "
+                                    f"non-positive {sense} delay or slew at slew {spec.slews[i]}, load {load}")
+                tables[f"cell_{sense}"][i][j] = delay * 1e9
+                tables[f"{sense}_transition"][i][j] = slew * 1e9
+                window = (timing["second"] - timing["first"]) if which == "first" else (timing["stop"] - timing["second"])
+                leak_pw = by_state[settled[which]]
+                energy = -values[f"supply_{which}"] * vdd - leak_pw * 1e-12 * window * 1e-9
+                if sense == "rise":
+                    energy -= load * 1e-12 * vdd * vdd
+                tables[f"{sense}_power"][i][j] = energy * 1e12
+
+        i, j = REFERENCE
+        reference = results[points.index((i, j))]
+        rise_cap = abs(reference["input_first"]) / vdd * 1e12
+        fall_cap = abs(reference["input_second"]) / vdd * 1e12
+        caps = pins.setdefault(arc.related, {"rise": [], "fall": []})
+        caps["rise"].append(rise_cap)
+        caps["fall"].append(fall_cap)
+        arcs.append({"related": arc.related, "pin": arc.pin, "sense": arc.sense, "when": when(spec, side),
+                     "side": side, **tables})
+
+    capacitance = {pin: {"rise": max(v["rise"]), "fall": max(v["fall"])} for pin, v in pins.items()}
+    return {"cell": spec.name, "corner": corner.name, "vdd": vdd, "temp": corner.temp, "process": corner.process,
+            "slews": spec.slews, "loads": spec.loads, "leakage": leakage, "arcs": arcs, "capacitance": capacitance}

@@ -1,0 +1,124 @@
+import os
+import re
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from queue import Queue
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "jedom.limits.toml"
+MODELS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class CharError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(path=LIMITS):
+    data = tomllib.loads(Path(path).read_text())
+    found = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"])) for c in data.get("corner", [])]
+    if not found:
+        raise CharError(f"{path}: no corners")
+    for corner in found:
+        if corner.process not in MODELS:
+            raise CharError(f"corner {corner.name}: no model section for process {corner.process}")
+    return found
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharError("PDK_ROOT is not set")
+    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not path.is_dir():
+        raise CharError(f"{path} is missing")
+    return path
+
+
+def header(title, corner, netlist):
+    models = kit() / "models" / "cornerMOSlv.lib"
+    return "\n".join([
+        f"* {title}",
+        f".lib {models} {MODELS[corner.process]}",
+        f".include {Path(netlist).resolve()}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        "",
+    ])
+
+
+def spiceinit():
+    osdi = kit() / "osdi"
+    lines = ["set num_threads=1"]
+    lines += [f"osdi '{osdi / name}'" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+def parse(text, names, run="run"):
+    """Measured values by name; a missing or failed measure stops with the run's name."""
+    if re.search(r"^\s*Error\b|fatal error|simulation\(s\) aborted|Timestep too small", text, re.M | re.I):
+        line = next(row for row in text.splitlines() if re.search(r"error|aborted|too small", row, re.I))
+        raise CharError(f"{run}: ngspice stopped: {line.strip()}")
+    values = {}
+    for row in text.splitlines():
+        found = re.match(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s|$)", row)
+        if found:
+            values[found.group(1).lower()] = float(found.group(2))
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        failed = [row.strip() for row in text.splitlines() if "failed" in row.lower()]
+        detail = f" ({failed[0]})" if failed else ""
+        raise CharError(f"{run}: no value for {', '.join(missing)}{detail}")
+    return {name: values[name.lower()] for name in names}
+
+
+class Runner:
+    """ngspice runs spread over workers, each in a folder of its own, one thread each."""
+
+    def __init__(self, folder, workers=None):
+        self.folder = Path(folder)
+        self.workers = workers or int(os.environ.get("JEDOM_WORKERS", 0)) or os.cpu_count() or 1
+        self.count = 0
+        self.folders = Queue()
+        init = spiceinit()
+        for index in range(self.workers):
+            path = self.folder / f"worker{index}"
+            path.mkdir(parents=True, exist_ok=True)
+            (path / ".spiceinit").write_text(init)
+            self.folders.put(path)
+
+    def _run(self, job):
+        name, deck, measures = job
+        folder = self.folders.get()
+        try:
+            (folder / "deck.sp").write_text(deck)
+            environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                    text=True, env=environment)
+            text = result.stdout + result.stderr
+            (self.folder / "logs").mkdir(exist_ok=True)
+            (self.folder / "logs" / f"{name}.log").write_text(text)
+            if result.returncode != 0:
+                raise CharError(f"{name}: ngspice exited with {result.returncode}")
+            return parse(text, measures, name)
+        finally:
+            self.folders.put(folder)
+
+    def run(self, jobs):
+        """jobs: (name, deck, measure names); returns the measured values in order."""
+        jobs = list(jobs)
+        self.count += sum(1 for _, deck, _ in jobs if re.search(r"^\.tran\b", deck, re.M))
+        with ThreadPoolExecutor(self.workers) as pool:
+            return list(pool.map(self._run, jobs))

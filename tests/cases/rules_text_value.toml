@@ -1,0 +1,6 @@
+[rule."Gat.b"]
+value = "wide"
+unit = "um"
+section = "5.8 GatPoly"
+deck = "feol/5_8_gatpoly.drc"
+about = "min GatPoly space or notch"

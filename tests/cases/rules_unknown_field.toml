@@ -1,0 +1,7 @@
+[rule."Gat.b"]
+value = 0.18
+unit = "um"
+section = "5.8 GatPoly"
+deck = "feol/5_8_gatpoly.drc"
+about = "min GatPoly space or notch"
+owner = "layout"

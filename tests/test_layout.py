@@ -1,0 +1,112 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from jedom import rules as rule_table
+from jedom import template as row_template
+from jedom.layout import Cell, LayoutError, load_layers
+
+ROOT = Path(__file__).resolve().parent.parent
+RULES = rule_table.load()
+TEMPLATE = row_template.load()
+LAYERS = load_layers()
+GENERATORS = ["PHY_X_X_TAP_X1", "STA_X_X_IN1_X2"]
+
+
+def generator(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "cells" / name / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def shapes(cell, layer):
+    return [polygon for polygon in cell.cell.polygons if (polygon.layer, polygon.datatype) == LAYERS[layer]]
+
+
+def nm(value):
+    return round(value * 1000)
+
+
+@pytest.fixture
+def scratch():
+    return Cell("SCRATCH", 4, RULES, TEMPLATE)
+
+
+# GENERATORS
+
+@pytest.mark.parametrize("name", GENERATORS)
+def test_generator_builds_on_the_grid(name):
+    cell = generator(name).build()
+    cell.check_sides()
+    assert cell.cell.polygons
+    for polygon in cell.cell.polygons:
+        assert all(value % 5 == 0 for point in polygon.points for value in point), polygon.points
+    for label in cell.cell.labels:
+        assert all(value % 5 == 0 for value in label.origin), label.text
+
+
+def test_tap_is_template_sites_wide():
+    cell = generator("PHY_X_X_TAP_X1").build()
+    (x0, _), (x1, _) = shapes(cell, "prBoundary")[0].bounding_box()
+    assert cell.sites == TEMPLATE["tap"]["sites"]
+    assert x1 - x0 == nm(TEMPLATE["tap"]["sites"] * 0.48)
+
+
+def test_inverter_pins_take_a_via_on_a_track_crossing():
+    cell = generator("STA_X_X_IN1_X2").build()
+    along = nm(RULES["V1.a"] + 2 * RULES["V1.c1"]) / 2
+    across = nm(RULES["V1.a"] + 2 * RULES["V1.c"]) / 2
+    crossings = [(240 + 480 * column, 840 + 420 * track) for column in range(cell.sites) for track in range(8)]
+    pins = shapes(cell, "Metal1.pin")
+    signals = [label for label in cell.cell.labels if label.text not in ("VSS", "VDD")]
+    assert sorted(label.text for label in signals) == ["A", "Y"]
+    for label in signals:
+        [pin] = [pin for pin in pins if pin.contain(label.origin)]
+        (x0, y0), (x1, y1) = pin.bounding_box()
+        assert any(x0 <= x - along and x + along <= x1 and y0 <= y - across and y + across <= y1
+                   for x, y in crossings), label.text
+        assert pin.area() / 1e6 >= RULES["M1.d"] - 1e-9, label.text
+
+
+def test_off_grid_rectangle_fails(scratch):
+    scratch.rect("Metal1", 0, 0, 0.165, 0.16)
+    with pytest.raises(LayoutError, match="off the"):
+        scratch.rect("Metal1", 0, 0, 0.162, 0.16)
+
+
+# TRANSISTORS
+
+def test_fingers_too_close_fail(scratch):
+    scratch.mos("n", [0.6, 1.11], 0.13, 0.74, nets=["VSS", "Y", "VSS"])
+    with pytest.raises(LayoutError, match="apart"):
+        scratch.mos("n", [0.6, 1.105], 0.13, 0.74, nets=["VSS", "Y", "VSS"])
+
+
+@pytest.mark.parametrize("kind, width, nets", [("n", 1.31, ["VSS", "Y"]), ("p", 1.70, ["VDD", "Y"])])
+def test_width_leaving_the_band_fails(scratch, kind, width, nets):
+    scratch.mos(kind, [0.96], 0.13, width, nets=nets)
+    with pytest.raises(LayoutError, match="leaves its band"):
+        scratch.mos(kind, [0.96], 0.13, round(width + 0.005, 3), nets=nets)
+
+
+def test_gate_under_gat_a_fails(scratch):
+    scratch.mos("n", [0.96], 0.13, 0.74, nets=["VSS", "Y"])
+    with pytest.raises(LayoutError, match="under Gat.a"):
+        scratch.mos("n", [0.96], 0.125, 0.74, nets=["VSS", "Y"])
+
+
+# CELL SIDES
+
+@pytest.mark.parametrize("inside, past", [
+    ((0.09, 0.3), (0.085, 0.3)),
+    ((1.6, 1.83), (1.6, 1.835)),
+])
+def test_metal1_near_a_side_fails(inside, past):
+    cell = Cell("SIDES", 4, RULES, TEMPLATE)
+    cell.metal1(inside[0], 1.0, inside[1], 1.2)
+    cell.check_sides()
+    cell.metal1(past[0], 1.5, past[1], 1.7)
+    with pytest.raises(LayoutError, match="closer than 0.09"):
+        cell.check_sides()
