@@ -1,3 +1,4 @@
+import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -289,3 +290,11 @@ class Cell:
         abstract.parent.mkdir(parents=True, exist_ok=True)
         abstract.write_text(lef.cell_lef(self, ROOT / "cells" / self.name / f"{self.name}.cdl"))
         return gds
+
+
+def generate(build, folder):
+    """Runs a generator's build and writes its views; a broken rule, template or shape stops it by name."""
+    try:
+        build().write(folder)
+    except (rule_table.RuleError, row_template.TemplateError, LayoutError) as error:
+        sys.exit(f"generation stopped: {error}")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from jedom import rules as rule_table
 from jedom import template as row_template
-from jedom.layout import Cell
+from jedom.layout import Cell, generate
 
 NAME = "PHY_X_X_TAP_X1"
 
@@ -28,4 +28,4 @@ def build(rules=None, template=None):
 
 
 if __name__ == "__main__":
-    build().write(sys.argv[1])
+    generate(build, sys.argv[1])

@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from jedom.layout import Cell
+from jedom.layout import Cell, generate
 
 NAME = "STA_X_X_IN1_X2"
 SITES = 4
@@ -50,4 +50,4 @@ def build(rules=None, template=None):
 
 
 if __name__ == "__main__":
-    build().write(sys.argv[1])
+    generate(build, sys.argv[1])
