@@ -9,7 +9,7 @@ DRAWING := $(wildcard jedom/*.py)
 CHARACTERISER := $(wildcard jedom/char/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)
-LEF := $(CELLS:%=build/lef/%.lef) build/lef/jedom_site.lef
+LEF := $(CELLS:%=build/lef/%.lef) build/tech/jedom_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/lib/jedom_%.lib)
 VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
@@ -30,8 +30,8 @@ all: $(GDS) $(LEF) $(LIBERTY) $(VERILOG)
 build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.py cells/$$*/$$*.cdl $(TECH) $(DRAWING) .venv/stamp
 	$(RUN) cells/$*/$*.py build
 
-build/lef/jedom_site.lef: tech/template.toml jedom/lef.py .venv/stamp
-	mkdir -p build/lef
+build/tech/jedom_site.lef: tech/template.toml jedom/lef.py .venv/stamp
+	mkdir -p build/tech
 	$(RUN) -c "from jedom import lef, template; print(lef.site_lef(template.load()), end='')" > $@
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
@@ -53,7 +53,7 @@ $(VERILOG) &: build/lib/jedom_typ_1p20V_25C.lib jedom/verilog.py
 views: all
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/; done
 	for cell in $(CHARACTERISED); do cp build/verilog/$$cell.v cells/$$cell/; done
-	cp build/lef/jedom_site.lef tech/
+	cp build/tech/jedom_site.lef tech/
 	cp $(LIBERTY) lib/
 
 # TESTS AND SIGN-OFF

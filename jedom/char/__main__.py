@@ -1,7 +1,6 @@
 import argparse
 import json
 import sys
-import time
 from pathlib import Path
 
 from jedom.char import cell as cells
@@ -24,7 +23,6 @@ def main(argv=None):
         raise CharError(f"unknown corner among {args.corner}")
     out = Path(args.out)
     runner = Runner(out / "work")
-    started = time.process_time()
     for name in args.cells:
         spec = cells.load(name)
         netlist = Path(args.extracted) / f"{name}.spice"
@@ -36,7 +34,10 @@ def main(argv=None):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(result, indent=1) + "\n")
             print(f"{name} {corner.name}: {path}")
-    print(f"transient runs: {runner.count}")
+    cost = runner.cpu_s / runner.count if runner.count else 0.0
+    (out / "cost.json").write_text(json.dumps({"cells": args.cells, "transient_runs": runner.count,
+                                               "cpu_s": round(runner.cpu_s, 2), "cpu_s_per_run": round(cost, 3)}) + "\n")
+    print(f"transient runs: {runner.count}, CPU per run: {cost:.3f} s")
 
 
 if __name__ == "__main__":

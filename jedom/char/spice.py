@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -91,6 +92,8 @@ class Runner:
         self.folder = Path(folder)
         self.workers = workers or int(os.environ.get("JEDOM_WORKERS", 0)) or os.cpu_count() or 1
         self.count = 0
+        self.cpu_s = 0.0
+        self.lock = threading.Lock()
         self.folders = Queue()
         init = spiceinit()
         for index in range(self.workers):
@@ -105,14 +108,19 @@ class Runner:
         try:
             (folder / "deck.sp").write_text(deck)
             environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                    text=True, env=environment)
-            text = result.stdout + result.stderr
-            (self.folder / "logs").mkdir(exist_ok=True)
-            (self.folder / "logs" / f"{name}.log").write_text(text)
-            if result.returncode != 0:
-                raise CharError(f"{name}: ngspice exited with {result.returncode}")
-            return parse(text, measures, name)
+            log = self.folder / "logs" / f"{name}.log"
+            log.parent.mkdir(exist_ok=True)
+            with open(log, "w") as output:
+                process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
+                                           stderr=subprocess.STDOUT, env=environment)
+                _, status, usage = os.wait4(process.pid, 0)
+                process.returncode = os.waitstatus_to_exitcode(status)
+            if re.search(r"^\.tran\b", deck, re.M):
+                with self.lock:
+                    self.cpu_s += usage.ru_utime + usage.ru_stime
+            if process.returncode != 0:
+                raise CharError(f"{name}: ngspice exited with {process.returncode}")
+            return parse(log.read_text(), measures, name)
         finally:
             self.folders.put(folder)
 

@@ -1,0 +1,94 @@
+import math
+import sys
+from dataclasses import dataclass
+
+BUDGET_RUNS = 8000
+CORNERS = 3
+TABLE = 7 * 7
+ASYNC_TABLE = 3 * 3
+CONSTRAINT_TABLE = 3 * 3
+
+# Searches run to 2 ps. The first point of a table starts from a wide bracket, each
+# later point from its neighbour's result; both ends of a bracket are run once.
+RESOLUTION_PS = 2
+FIRST_BRACKET_PS = 1024
+SEEDED_BRACKET_PS = 32
+WIDTH_BRACKET_PS = 1024
+
+# CPU seconds of one transient run, user and system, from build/char/cost.json after
+# `make` on the extracted STA_X_X_IN1_X2 at three corners.
+MEASURED_CPU_S = {"STA_X_X_IN1_X2": 0.29}
+
+
+@dataclass(frozen=True)
+class Plan:
+    """What one cell needs at one corner.
+
+    arcs counts 7 by 7 tables, each run giving a rise and a fall edge; async_arcs
+    counts 3 by 3 tables of RN or SN to the outputs. constrained counts pins with
+    setup and hold (or recovery and removal): both constraints and both data edges
+    are searched side by side in one run per step. widths counts minimum pulse widths.
+    """
+    arcs: int = 0
+    async_arcs: int = 0
+    constrained: int = 0
+    widths: int = 0
+
+
+def steps(bracket_ps, resolution_ps=RESOLUTION_PS):
+    if bracket_ps <= 0 or resolution_ps <= 0:
+        raise ValueError("bracket and resolution must be positive")
+    return max(0, math.ceil(math.log2(bracket_ps / resolution_ps))) + 2
+
+
+def constraint_table_runs():
+    return steps(FIRST_BRACKET_PS) + (CONSTRAINT_TABLE - 1) * steps(SEEDED_BRACKET_PS)
+
+
+def cell_runs(plan):
+    return (plan.arcs * TABLE
+            + plan.async_arcs * ASYNC_TABLE
+            + plan.constrained * constraint_table_runs()
+            + plan.widths * steps(WIDTH_BRACKET_PS))
+
+
+# The planned library, from the cell tables of the plan. Domino cells get one
+# minimum clock width each, the precharge phase; flip-flops get CLK high, CLK low
+# and each asynchronous pin low.
+LIBRARY = {
+    "STA_X_X_IN1_X2": Plan(arcs=1),
+    "PHY_X_X_TAP_X1": Plan(),
+    "DOM_N_F_AN2_X1": Plan(arcs=3, widths=1),
+    "STA_X_X_DFR_X1": Plan(arcs=1, async_arcs=1, constrained=2, widths=3),
+    "STA_X_X_BU1_X4": Plan(arcs=1),
+    "STA_X_X_TIE_X1": Plan(),
+    "PHY_X_X_FILL_X1": Plan(),
+    "PHY_X_X_FILL_X2": Plan(),
+    "STA_X_X_DFSR_X1": Plan(arcs=1, async_arcs=2, constrained=3, widths=4),
+    "STA_X_X_SDFR_X1": Plan(arcs=1, async_arcs=1, constrained=4, widths=3),
+    "STA_X_X_EDFR_X1": Plan(arcs=1, async_arcs=1, constrained=3, widths=3),
+    "DYN_N_U_ND2_X1": Plan(arcs=3, widths=1),
+    "DYN_P_U_NR2_X1": Plan(arcs=3, widths=1),
+    "DYN_NP_U_AN4_X1": Plan(arcs=6, widths=2),
+    "DYN_NP_U_FA_X1": Plan(arcs=8, widths=2),
+}
+
+
+def library_runs(library=None, corners=CORNERS):
+    library = LIBRARY if library is None else library
+    return corners * sum(cell_runs(plan) for plan in library.values())
+
+
+def main(library=None):
+    library = LIBRARY if library is None else library
+    total = library_runs(library)
+    for name, plan in library.items():
+        print(f"{name:18} {CORNERS * cell_runs(plan):6d}")
+    cost = MEASURED_CPU_S["STA_X_X_IN1_X2"]
+    print(f"{'library':18} {total:6d} of {BUDGET_RUNS}")
+    print(f"at {cost} CPU s a run (the inverter): {total * cost / 60:.0f} CPU minutes")
+    return 0 if total <= BUDGET_RUNS else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
