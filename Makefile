@@ -14,7 +14,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/lib/jedom_%.lib)
 VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
 
-.PHONY: all test views clean
+.PHONY: all test views neighbours clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -55,6 +55,13 @@ views: all
 	for cell in $(CHARACTERISED); do cp build/verilog/$$cell.v cells/$$cell/; done
 	cp build/tech/jedom_site.lef tech/
 	cp $(LIBERTY) lib/
+
+# KIT NEIGHBOURS ON THE SAME BENCH
+build/extracted/sg13g2_%.spice:
+	signoff extract signoff/jedom.toml sg13g2_$*
+
+neighbours: build/extracted/STA_X_X_IN1_X2.spice build/extracted/sg13g2_inv_2.spice
+	$(RUN) -m jedom.char.neighbour STA_X_X_IN1_X2 sg13g2_inv_2
 
 # TESTS AND SIGN-OFF
 test: all

@@ -106,7 +106,7 @@ def when(spec, state):
     return "&".join(terms)
 
 
-def characterise(spec, corner, netlist, runner):
+def characterise(spec, corner, netlist, runner, reference=REFERENCE):
     vdd = corner.vdd
 
     # LEAKAGE
@@ -153,7 +153,7 @@ def characterise(spec, corner, netlist, runner):
                     energy -= load * 1e-12 * vdd * vdd
                 tables[f"{sense}_power"][i][j] = energy * 1e12
 
-        i, j = REFERENCE
+        i, j = reference
         reference = results[points.index((i, j))]
         rise_cap = abs(reference["input_first"]) / vdd * 1e12
         fall_cap = abs(reference["input_second"]) / vdd * 1e12

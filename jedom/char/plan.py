@@ -17,7 +17,7 @@ WIDTH_BRACKET_PS = 1024
 
 # CPU seconds of one transient run, user and system, from build/char/cost.json after
 # `make` on the extracted STA_X_X_IN1_X2 at three corners.
-MEASURED_CPU_S = {"STA_X_X_IN1_X2": 0.29}
+MEASURED_CPU_S = {"STA_X_X_IN1_X2": 0.33}
 
 
 @dataclass(frozen=True)

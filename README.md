@@ -1,0 +1,38 @@
+# jedom
+
+jedom is a cell library for IHP SG13G2 with keeper-protected domino logic and fully static flip-flops, on a row template of its own (`JedomSite`, 0.48 by 4.62 um). Every cell is drawn by its own Python generator from the rule table in `tech/rules.toml` and the template in `tech/template.toml`, characterised with ngspice on the netlist that `signoff extract` writes, and judged by `signoff run`.
+
+## Building and testing
+
+On a fresh machine, from the repository root:
+
+    make          # Python environment, GDS, LEF, extraction, characterisation, Liberty, Verilog
+    make test     # pytest, then signoff run on every configuration, then the pending list
+
+`make views` copies the rebuilt LEF, Verilog and Liberty over the committed ones after a change that moves them. `make neighbours` runs the inverter and `sg13g2_inv_2` through the same characterisation for comparison.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
+| ngspice 45 with the kit's OSDI models | characterisation and the tests' second simulations |
+| Magic and Netgen | extraction and LVS inside signoff |
+| KLayout | the kit's DRC deck inside signoff |
+| Python 3.11 with venv | generators and characterisation; `make` installs gdstk and pytest from PyPI |
+| GNU make, patch | the build and signoff's fault copies |
+
+`PDK_ROOT` must hold `ihp-sg13g2`. No package has been replaced by another.
+
+## Where things are
+
+| path | content |
+|---|---|
+| `tech/` | rule table, layer map, row template, site LEF |
+| `jedom/` | rule loader, template checks, drawing code, LEF, Liberty and Verilog writers |
+| `jedom/char/` | characterisation, the run plan and kit-neighbour comparison |
+| `cells/CELL/` | generator, schematic, characterisation settings, LEF, Verilog, notes |
+| `lib/` | Liberty at the three corners |
+| `signoff/` | signoff configuration, the locked limits and the pending list |
+| `tests/` | pytest cases, their inputs in `tests/cases/`, fault patches in `tests/faults/` |
+| `doc/` | design review table |
