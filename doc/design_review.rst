@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan went through two reviews before layout began. This table keeps each finding with the case that showed it, its fix, and the test or run that now covers it. A row whose part is not built yet says so, and its case stands in ``signoff/pending`` until the part lands.
+The plan has had two reviews. This table keeps each finding with the case that showed it, its fix, and the test or run that now covers it. A row whose part is not built yet says so, and its case stands in ``signoff/pending`` until the part lands.
 
 First review
 ------------
@@ -94,25 +94,25 @@ The second review read the plan and the specification and simulated nothing. Non
    * - 1
      - NP stages have bare dynamic nodes. Parked with CLK low, DCLK is high and every NP stage evaluates indefinitely, with only off currents holding its node, and no row tests it.
      - Every N and P dynamic node gets a keeper of its polarity with its feedback inverter. Each NP cell gets hold and restore rows at the skewed corner that is worst for each polarity.
-     - ``todo:case:np_keepers``
+     - ``todo:cell:DYN_NP_U_AN4_X1`` and the other DYN cells
      - not built yet
    * - 2
      - A setup or hold search that passes on the final value alone settles beside the metastable point, where CLK to Q is well beyond its table.
      - A search point passes only if the output is correct and CLK to Q lies within 10% of its delay with relaxed data, at the same slews and load.
-     - ``todo:case:constraint_pushout``
+     - ``todo:cell:STA_X_X_DFR_X1``
      - not built yet
    * - 3
      - The block parks CLK low, so DCLK is high and every domino cell rests in evaluation, while leakage is measured only with the cell's clock low.
      - Domino cells are characterised with their clock pin low and high over every legal input state. ``leak_AN2`` takes the worst, and Liberty carries both sets.
-     - ``todo:case:domino_leakage_clock_high``
+     - ``todo:cell:DOM_N_F_AN2_X1``
      - not built yet
    * - 4
      - A small noise pulse gives a small droop that recovers within 5 ns even with a keeper six times too weak, and at sf a fixed pulse may not droop the node at all.
      - At each corner and input, the hold bench searches the pulse amplitude that droops ``yb`` by 20% of VDD with Y still low, and fails where that droop is not reached.
-     - ``todo:case:hold_amplitude``
+     - ``jedom:spec:hold_restore``
      - not built yet
    * - 5
      - Liberty gives domino cells no minimum precharge time, so a short clock-low phase leaves the dynamic node partly charged and STA reports nothing.
      - Each domino clock pin gets the minimum CLK low width that fully precharges ``yb`` and ``x`` at every corner as ``min_pulse_width_low`` (high for CLKB), checked in the block's STA.
-     - ``todo:case:min_precharge``
+     - ``todo:cell:DOM_N_F_AN2_X1``
      - not built yet

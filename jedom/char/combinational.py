@@ -101,7 +101,7 @@ def key(state):
     return tuple(sorted(state.items()))
 
 
-def when(spec, state):
+def when(state):
     terms = [pin if value else f"!{pin}" for pin, value in state.items()]
     return "&".join(terms)
 
@@ -116,7 +116,7 @@ def characterise(spec, corner, netlist, runner, reference=REFERENCE):
     leakage = []
     for state, values in zip(states, runner.run(jobs)):
         supply, driven = values["supply_power"] * 1e12, values["input_power"] * 1e12
-        leakage.append({"when": when(spec, state), "state": state, "supply_pw": supply, "input_pw": driven,
+        leakage.append({"when": when(state), "state": state, "supply_pw": supply, "input_pw": driven,
                         "power_pw": supply + driven})
     by_state = {key(item["state"]): item["supply_pw"] for item in leakage}
 
@@ -133,7 +133,7 @@ def characterise(spec, corner, netlist, runner, reference=REFERENCE):
         results = runner.run(jobs)
 
         shape = [[0.0] * len(spec.loads) for _ in spec.slews]
-        tables = {key: [row[:] for row in shape] for key in
+        tables = {kind: [row[:] for row in shape] for kind in
                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
         settled = {"first": key({**side, arc.related: 1}), "second": key({**side, arc.related: 0})}
         for (i, j), values, timing in zip(points, results, timings):
@@ -153,14 +153,13 @@ def characterise(spec, corner, netlist, runner, reference=REFERENCE):
                     energy -= load * 1e-12 * vdd * vdd
                 tables[f"{sense}_power"][i][j] = energy * 1e12
 
-        i, j = reference
-        reference = results[points.index((i, j))]
-        rise_cap = abs(reference["input_first"]) / vdd * 1e12
-        fall_cap = abs(reference["input_second"]) / vdd * 1e12
+        charges = results[points.index(tuple(reference))]
+        rise_cap = abs(charges["input_first"]) / vdd * 1e12
+        fall_cap = abs(charges["input_second"]) / vdd * 1e12
         caps = pins.setdefault(arc.related, {"rise": [], "fall": []})
         caps["rise"].append(rise_cap)
         caps["fall"].append(fall_cap)
-        arcs.append({"related": arc.related, "pin": arc.pin, "sense": arc.sense, "when": when(spec, side),
+        arcs.append({"related": arc.related, "pin": arc.pin, "sense": arc.sense, "when": when(side),
                      "side": side, **tables})
 
     capacitance = {pin: {"rise": max(v["rise"]), "fall": max(v["fall"])} for pin, v in pins.items()}
