@@ -1,6 +1,8 @@
 import re
 from pathlib import Path
 
+from jedom.cdl import CdlError, subcircuit
+
 ROOT = Path(__file__).resolve().parent.parent
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
@@ -11,16 +13,15 @@ class LefError(Exception):
 
 
 def pin_info(cdl, cell):
-    text = Path(cdl).read_text()
-    block = re.search(rf"^\.SUBCKT\s+{cell}\s+([^\n]*)\n(.*?)^\.ENDS", text, re.S | re.M | re.I)
-    if not block:
-        raise LefError(f"{cdl}: no subcircuit {cell}")
-    ports = block.group(1).split()
-    info = re.search(r"^\*\.PININFO\s+(.*)$", block.group(2), re.M)
+    try:
+        ports, body = subcircuit(cdl, cell)
+    except CdlError as error:
+        raise LefError(str(error)) from None
+    info = [row for row in body if re.match(r"^\*\.PININFO\s", row)]
     if not info:
         raise LefError(f"{cdl}: {cell} has no *.PININFO line")
     directions = {}
-    for item in info.group(1).split():
+    for item in " ".join(row.split(None, 1)[1] for row in info).split():
         name, _, kind = item.partition(":")
         if kind not in DIRECTIONS:
             raise LefError(f"{cdl}: pin {name} has direction {kind!r}")

@@ -4,6 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from jedom.cdl import CdlError, subcircuit
 from jedom.char.spice import CharError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -54,11 +55,10 @@ def _ascending(name, values, what):
 
 
 def ports_of(cdl, name):
-    text = Path(cdl).read_text()
-    found = re.search(rf"^\.SUBCKT\s+{name}\s+([^\n]*)$", text, re.M | re.I)
-    if not found:
-        raise CharError(f"{cdl}: no subcircuit {name}")
-    return found.group(1).split()
+    try:
+        return subcircuit(cdl, name)[0]
+    except CdlError as error:
+        raise CharError(str(error)) from None
 
 
 def load(name, folder=None):

@@ -72,6 +72,10 @@ def parse(text, names, run="run"):
     if re.search(r"^\s*Error\b|fatal error|simulation\(s\) aborted|Timestep too small", text, re.M | re.I):
         line = next(row for row in text.splitlines() if re.search(r"error|aborted|too small", row, re.I))
         raise CharError(f"{run}: ngspice stopped: {line.strip()}")
+    # ngspice skips an element line it cannot read and goes on, so any warning voids the run.
+    warning = re.search(r"^\s*Warning\b.*$", text, re.M | re.I)
+    if warning:
+        raise CharError(f"{run}: ngspice warned: {warning.group(0).strip()}")
     values = {}
     for row in text.splitlines():
         found = re.match(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s|$)", row)
@@ -83,6 +87,10 @@ def parse(text, names, run="run"):
         detail = f" ({failed[0]})" if failed else ""
         raise CharError(f"{run}: no value for {', '.join(missing)}{detail}")
     return {name: values[name.lower()] for name in names}
+
+
+def transient(deck):
+    return re.search(r"^\s*\.tran\b", deck, re.M | re.I) is not None
 
 
 class Runner:
@@ -115,7 +123,7 @@ class Runner:
                                            stderr=subprocess.STDOUT, env=environment)
                 _, status, usage = os.wait4(process.pid, 0)
                 process.returncode = os.waitstatus_to_exitcode(status)
-            if re.search(r"^\.tran\b", deck, re.M):
+            if transient(deck):
                 with self.lock:
                     self.cpu_s += usage.ru_utime + usage.ru_stime
             if process.returncode != 0:
@@ -127,6 +135,6 @@ class Runner:
     def run(self, jobs):
         """jobs: (name, deck, measure names); returns the measured values in order."""
         jobs = list(jobs)
-        self.count += sum(1 for _, deck, _ in jobs if re.search(r"^\.tran\b", deck, re.M))
+        self.count += sum(1 for _, deck, _ in jobs if transient(deck))
         with ThreadPoolExecutor(self.workers) as pool:
             return list(pool.map(self._run, jobs))

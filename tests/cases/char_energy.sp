@@ -13,6 +13,4 @@ Cload y 0 0.03p
 .tran 1p 8n 0 1p
 
 .meas tran supply_charge integ i(vvdd) from=0 to=8n
-.meas tran y_start find v(y) at=0
-.meas tran y_end find v(y) at=8n
 .end

@@ -1,0 +1,10 @@
+* RC operating point for the runner
+V1 a 0 1
+R1 a b 1k
+R2 b 0 1k
+.control
+op
+let middle = v(b)
+print middle
+.endc
+.end

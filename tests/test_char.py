@@ -1,0 +1,244 @@
+import dataclasses
+import os
+import re
+import statistics
+from pathlib import Path
+
+import pytest
+
+from jedom import verilog
+from jedom.char import cell as cells
+from jedom.char.spice import CharError, Runner, parse
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+TYPICAL = ROOT / "lib" / "jedom_typ_1p20V_25C.lib"
+CELL = "STA_X_X_IN1_X2"
+VDD = 1.2
+RUN = "STA_X_X_IN1_X2.typ_1p20V_25C.AY.22"
+MEASURES = ["delay_first", "delay_second", "slew_first", "slew_second",
+            "supply_first", "supply_second", "input_first", "input_second"]
+
+
+def log(name):
+    return (CASES / f"char_{name}.log").read_text()
+
+
+def deck(name):
+    return (CASES / f"char_{name}.sp").read_text()
+
+
+def load(name):
+    return cells.load(name, CASES / name)
+
+
+# PARSE
+
+def test_parse_reads_every_measure():
+    values = parse(log("measures"), MEASURES, RUN)
+    assert list(values) == MEASURES
+    assert values["delay_first"] == 5.587435e-11
+    assert values["supply_second"] == -2.27078e-14
+
+
+def test_parse_names_a_missing_measure_and_the_run():
+    with pytest.raises(CharError, match=rf"^{re.escape(RUN)}: no value for slew_second$"):
+        parse(log("missing"), MEASURES, RUN)
+
+
+def test_parse_fails_on_a_measure_ngspice_failed():
+    with pytest.raises(CharError, match=rf"^{re.escape(RUN)}: .*delay_second"):
+        parse(log("failed"), MEASURES, RUN)
+
+
+def test_parse_fails_on_a_garbled_value():
+    with pytest.raises(CharError, match="no value for delay_first"):
+        parse(log("garbled"), MEASURES, RUN)
+
+
+def test_parse_fails_on_an_ngspice_error():
+    with pytest.raises(CharError, match="ngspice stopped: Error: unknown subckt"):
+        parse(log("error"), ["delay_first"], RUN)
+
+
+# CELL FILES
+
+@pytest.mark.parametrize("name, message", [
+    ("char_no_file", "no characterisation file"),
+    ("char_foreign_pin", "pin B is not a port of the schematic"),
+    ("char_no_function", "output Y has no function"),
+    ("char_unknown_sense", "sense 'inverting'"),
+    ("char_arc_from_output", "arc Y to A does not run from an input to an output"),
+    ("char_falling_index", "slew index must rise"),
+    ("char_zero_index", "load index must rise from above zero"),
+])
+def test_load_refuses(name, message):
+    with pytest.raises(CharError, match=message):
+        load(name)
+
+
+def test_load_takes_an_index_just_above_zero():
+    assert load("char_small_index").loads == [0.000001, 0.012, 0.07]
+
+
+def test_load_reads_ports_on_a_continuation_line():
+    assert load("char_continued_ports").ports == ["A", "Y"]
+
+
+# FUNCTIONS
+
+@pytest.fixture
+def nand2():
+    return load("char_nand2")
+
+
+def test_nand2_truth_table(nand2):
+    assert [cells.evaluate("!(A&B)", state) for state in nand2.states()] == [1, 1, 1, 0]
+
+
+def test_negation_binds_tighter_than_and_or():
+    assert cells.evaluate("!A&B", {"A": 0, "B": 0}) == 0
+    assert cells.evaluate("!A|B", {"A": 1, "B": 1}) == 1
+
+
+def test_function_of_an_unknown_pin_fails():
+    with pytest.raises(CharError, match="cannot be evaluated"):
+        cells.evaluate("!(A&C)", {"A": 1, "B": 1})
+
+
+def test_nand2_arc_from_a_holds_b_high(nand2):
+    assert cells.sensitising(nand2, nand2.arcs[0]) == {"B": 1}
+
+
+def test_nand2_arc_declared_positive_unate_fails(nand2):
+    with pytest.raises(CharError, match="not positive_unate"):
+        cells.sensitising(nand2, cells.Arc("A", "Y", "positive_unate"))
+
+
+def test_input_that_never_moves_the_output_fails(nand2):
+    spec = dataclasses.replace(nand2, functions={"Y": "!A"})
+    with pytest.raises(CharError, match="B never moves Y"):
+        cells.sensitising(spec, cells.Arc("B", "Y", "negative_unate"))
+
+
+# RUNNER
+
+def test_runner_raises_on_a_syntax_error(tmp_path):
+    with pytest.raises(CharError, match="rc_syntax: ngspice"):
+        Runner(tmp_path, workers=1).run([("rc_syntax", deck("rc_syntax"), ["settle"])])
+
+
+def test_runner_raises_on_a_failed_measure(tmp_path):
+    with pytest.raises(CharError, match="rc_unreached: .*settle"):
+        Runner(tmp_path, workers=1).run([("rc_unreached", deck("rc_unreached"), ["settle"])])
+
+
+def test_runner_counts_transient_decks_only(tmp_path):
+    runner = Runner(tmp_path, workers=2)
+    step, divider = runner.run([("rc", deck("rc"), ["settle"]), ("rc_op", deck("rc_op"), ["middle"])])
+    assert runner.count == 1
+    assert step["settle"] > 0
+    assert divider["middle"] == pytest.approx(0.5)
+
+
+def test_runner_counts_an_upper_case_transient(tmp_path):
+    runner = Runner(tmp_path, workers=1)
+    runner.run([("rc", deck("rc").replace(".tran", ".TRAN"), ["settle"])])
+    assert runner.count == 1
+
+
+def test_runner_raises_on_a_dropped_element(tmp_path):
+    with pytest.raises(CharError):
+        Runner(tmp_path, workers=1).run([("rc", deck("rc").replace("C1 b 0 1p", "C1 b 0"), ["settle"])])
+
+
+def test_each_worker_has_its_own_single_thread_setup(tmp_path):
+    Runner(tmp_path, workers=3)
+    setups = sorted(tmp_path.glob("worker*/.spiceinit"))
+    assert len({path.parent for path in setups}) == 3
+    for path in setups:
+        assert "set num_threads=1" in path.read_text().splitlines()
+
+
+# SECOND SIMULATION
+
+def kit_deck(name):
+    return deck(name).replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace(" build/", f" {ROOT}/build/")
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    jobs = {
+        "delay": ["a_rise", "a_fall", "y_fall", "y_rise", "y_fall_high", "y_fall_low", "y_rise_low", "y_rise_high"],
+        "capacitance": ["input_charge"],
+        "leakage": ["power_low", "power_high"],
+        "energy": ["supply_charge"],
+    }
+    runner = Runner(tmp_path_factory.mktemp("second"), workers=len(jobs))
+    results = runner.run((name, kit_deck(name), measures) for name, measures in jobs.items())
+    return dict(zip(jobs, results))
+
+
+@pytest.fixture(scope="module")
+def inverter():
+    return dict(verilog.groups(TYPICAL.read_text(), "cell"))[CELL]
+
+
+def pin(body, name):
+    return dict(verilog.groups(body, "pin"))[name]
+
+
+def numbers(text):
+    return [float(value) for value in text.split(",")]
+
+
+def lookup(group, kind, slew, load):
+    """Table entry at an index point, found by its slew and load rather than its position."""
+    (_, body), = verilog.groups(group, kind)
+    slews, loads = (numbers(re.search(rf'{index}\s*\(\s*"([^"]*)"', body).group(1)) for index in ("index_1", "index_2"))
+    rows = [numbers(row) for row in re.findall(r'"([^"]*)"', body[body.index("values"):])]
+    return rows[slews.index(slew)][loads.index(load)]
+
+
+def test_delay_and_slew_match_a_second_simulation(measured, inverter):
+    tolerance = 0.02
+    times = measured["delay"]
+    simulated = {
+        "cell_rise": times["y_rise"] - times["a_fall"],
+        "cell_fall": times["y_fall"] - times["a_rise"],
+        "rise_transition": times["y_rise_high"] - times["y_rise_low"],
+        "fall_transition": times["y_fall_low"] - times["y_fall_high"],
+    }
+    (_, timing), = verilog.groups(pin(inverter, "Y"), "timing")
+    liberty = {kind: lookup(timing, kind, 0.08, 0.012) for kind in simulated}
+
+    # A swap of rise and fall must land outside the band.
+    for rise, fall in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+        assert abs(liberty[rise] / liberty[fall] - 1) > 2 * tolerance
+    for kind, value in simulated.items():
+        assert value * 1e9 == pytest.approx(liberty[kind], rel=tolerance), kind
+
+
+def test_input_capacitance_matches_a_small_signal_integral(measured, inverter):
+    simulated = measured["capacitance"]["input_charge"] / VDD * 1e12
+    # Same rail-to-rail charge by another route; 3% covers quadrature and gate leakage, a factor of 2 is 50%.
+    for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        assert float(verilog.attribute(pin(inverter, "A"), name)) == pytest.approx(simulated, rel=0.03), name
+
+
+def test_leakage_matches_one_operating_point_per_state(measured, inverter):
+    liberty = {verilog.attribute(body, "when"): float(verilog.attribute(body, "value"))
+               for _, body in verilog.groups(inverter, "leakage_power")}
+    simulated = {"!A": measured["leakage"]["power_low"] * 1e12, "A": measured["leakage"]["power_high"] * 1e12}
+    assert liberty == pytest.approx(simulated, rel=0.01)
+    mean = statistics.fmean(liberty.values())
+    assert float(verilog.attribute(inverter, "cell_leakage_power")) == pytest.approx(mean, rel=1e-5)
+
+
+def test_cycle_energy_matches_rise_and_fall_power(measured, inverter):
+    slew, load = 0.4, 0.03
+    supply = -measured["energy"]["supply_charge"] * VDD
+    internal = (supply - load * 1e-12 * VDD ** 2) * 1e12
+    (_, power), = verilog.groups(pin(inverter, "Y"), "internal_power")
+    liberty = lookup(power, "rise_power", slew, load) + lookup(power, "fall_power", slew, load)
+    assert internal == pytest.approx(liberty, rel=0.05)

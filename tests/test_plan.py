@@ -1,0 +1,48 @@
+import pytest
+
+from jedom.char import plan
+from jedom.char.plan import Plan
+
+# Every plan counts at three corners, so no library comes to 8,000 runs exactly.
+UNDER = {"arcs": Plan(arcs=54), "async": Plan(async_arcs=1, widths=1)}
+OVER = {"arcs": Plan(arcs=53), "flip-flop": Plan(constrained=1, widths=1)}
+
+
+def test_steps_by_hand():
+    assert plan.steps(1024, 2) == 9 + 2
+    assert plan.steps(32, 2) == 4 + 2
+
+
+def test_constraint_table_runs():
+    assert plan.constraint_table_runs() == 11 + 8 * 6
+
+
+def test_planned_library_fits_the_budget():
+    assert plan.library_runs() <= 8000
+    assert plan.main() == 0
+
+
+def test_library_just_under_the_budget_passes():
+    assert plan.library_runs(UNDER) == 7998
+    assert plan.main(UNDER) == 0
+
+
+def test_library_at_the_budget_passes(monkeypatch):
+    monkeypatch.setattr(plan, "BUDGET_RUNS", 7998)
+    assert plan.main(UNDER) == 0
+
+
+def test_library_one_run_over_the_budget_fails():
+    assert plan.library_runs(OVER) == 8001
+    assert plan.main(OVER) == 1
+
+
+def test_cells_with_no_arcs_count_nothing():
+    assert plan.cell_runs(Plan()) == 0
+    assert plan.library_runs({"tap": Plan(), "fill": Plan()}) == 0
+
+
+@pytest.mark.parametrize("bracket", [0, -32])
+def test_non_positive_bracket_fails(bracket):
+    with pytest.raises(ValueError):
+        plan.steps(bracket)
