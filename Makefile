@@ -1,5 +1,6 @@
 CELLS := STA_X_X_IN1_X2 PHY_X_X_TAP_X1
 CHARACTERISED := STA_X_X_IN1_X2
+PHYSICAL := PHY_X_X_TAP_X1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
 PYTHON := .venv/bin/python
@@ -12,7 +13,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/tech/jedom_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/lib/jedom_%.lib)
-VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .PHONY: all test views neighbours clean
 .DELETE_ON_ERROR:
@@ -47,12 +48,12 @@ $(LIBERTY) &: build/char/stamp jedom/liberty.py $(CHARACTERISED:%=build/lef/%.le
 	$(RUN) -m jedom.liberty $(CHARACTERISED)
 
 $(VERILOG) &: build/lib/jedom_typ_1p20V_25C.lib jedom/verilog.py
-	$(RUN) -m jedom.verilog $(CHARACTERISED)
+	$(RUN) -m jedom.verilog $(CHARACTERISED) --physical $(PHYSICAL)
 
 # COMMITTED VIEWS
 views: all
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/; done
-	for cell in $(CHARACTERISED); do cp build/verilog/$$cell.v cells/$$cell/; done
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/; done
 	cp build/tech/jedom_site.lef tech/
 	cp $(LIBERTY) lib/
 
