@@ -68,7 +68,7 @@ First review
      - 7 by 7 constraint tables at 1 ps needed about 56,000 runs, 260 CPU minutes against a 60-minute CI.
      - high
      - 3 by 3 constraint tables searched to 2 ps from seeded brackets, and a budget of 8,000 runs held by a test.
-     - ``jedom/char/plan.py`` and ``tests/test_plan.py``. The plan counts 7,182 runs for the whole library at three corners. One transient run of the extracted inverter costs 0.31 CPU seconds, from ``build/char/cost.json`` of ``.ci/run`` on a clean clone under ``taskset -c 0,1``.
+     - ``jedom/char/plan.py`` and ``tests/test_plan.py``. The plan counts 7,182 runs for the whole library at three corners. One transient run of the extracted inverter cost 0.27 to 0.31 CPU seconds in ``build/char/cost.json`` of two ``.ci/run`` runs on a clean clone under ``taskset -c 0,1``, and the plan takes the higher.
      - covered for the count; the constraint search comes with the first flip-flop
    * - 10
      - The leakage ratio was 0/0 for cells without devices.

@@ -15,8 +15,9 @@ FIRST_BRACKET_PS = 1024
 SEEDED_BRACKET_PS = 32
 WIDTH_BRACKET_PS = 1024
 
-# CPU seconds of one transient run, user and system, from build/char/cost.json of
-# `.ci/run` on a clean clone under taskset -c 0,1: the extracted STA_X_X_IN1_X2 at three corners.
+# CPU seconds of one transient run, user and system, the higher of two readings of
+# build/char/cost.json from `.ci/run` on a clean clone under taskset -c 0,1, on the
+# extracted STA_X_X_IN1_X2 at three corners.
 MEASURED_CPU_S = {"STA_X_X_IN1_X2": 0.31}
 
 
