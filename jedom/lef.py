@@ -1,9 +1,7 @@
 import re
-from pathlib import Path
 
 from jedom.cdl import CdlError, subcircuit
 
-ROOT = Path(__file__).resolve().parent.parent
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 

@@ -7,7 +7,6 @@ from pathlib import Path
 from jedom.char import cell as cells
 from jedom.char.spice import CharError, corners
 
-ROOT = Path(__file__).resolve().parent.parent
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWERS = ("rise_power", "fall_power")
 

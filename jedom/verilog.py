@@ -5,7 +5,6 @@ from pathlib import Path
 
 from jedom.char.spice import CharError
 
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def groups(text, kind):

@@ -7,7 +7,6 @@ from jedom.char import cell as cells
 from jedom.char import combinational
 from jedom.char.spice import CharError, Runner, corners
 
-ROOT = Path(__file__).resolve().parents[2]
 
 
 def main(argv=None):
