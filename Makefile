@@ -1,6 +1,9 @@
-CELLS := STA_X_X_IN1_X2 PHY_X_X_TAP_X1
-CHARACTERISED := STA_X_X_IN1_X2
-PHYSICAL := PHY_X_X_TAP_X1
+# CELLS FROM THEIR DEFINITIONS
+CELLS := $(shell PYTHONPATH=$(CURDIR) python3 -m jedom.definition all)
+ifneq ($(.SHELLSTATUS),0)
+$(error cells/*/ could not be read)
+endif
+CHARACTERISED := $(shell PYTHONPATH=$(CURDIR) python3 -m jedom.definition characterised)
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
 PYTHON := .venv/bin/python
@@ -28,7 +31,7 @@ all: $(GDS) $(LEF) $(LIBERTY) $(VERILOG)
 	touch $@
 
 # LAYOUT AND ABSTRACTS
-build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.py cells/$$*/$$*.cdl $(TECH) $(DRAWING) .venv/stamp
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.py cells/$$*/$$*.toml $(TECH) $(DRAWING) .venv/stamp
 	$(RUN) cells/$*/$*.py build
 
 build/tech/jedom_site.lef: tech/template.toml jedom/lef.py .venv/stamp
@@ -47,8 +50,8 @@ build/char/stamp: $(CHARACTERISED:%=build/extracted/%.spice) $(foreach cell,$(CH
 $(LIBERTY) &: build/char/stamp jedom/liberty.py $(CHARACTERISED:%=build/lef/%.lef)
 	$(RUN) -m jedom.liberty $(CHARACTERISED)
 
-$(VERILOG) &: build/lib/jedom_typ_1p20V_25C.lib jedom/verilog.py
-	$(RUN) -m jedom.verilog $(CHARACTERISED) --physical $(PHYSICAL)
+$(VERILOG) &: build/lib/jedom_typ_1p20V_25C.lib jedom/verilog.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml)
+	$(RUN) -m jedom.verilog $(CELLS)
 
 # COMMITTED VIEWS
 views: all

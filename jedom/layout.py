@@ -5,6 +5,8 @@ from pathlib import Path
 
 import gdstk
 
+from jedom import definition as definitions
+from jedom import lef
 from jedom import rules as rule_table
 from jedom import template as row_template
 
@@ -56,12 +58,12 @@ class Cell:
 
     def __init__(self, name, sites, rules=None, template=None):
         self.rules = rules or rule_table.load()
-        self.t = template or row_template.load_checked(rules=self.rules)
+        self.template = template or row_template.load_checked(rules=self.rules)
         self.layers = load_layers()
         self.name = name
         self.sites = sites
-        self.width = round(sites * self.t["site"]["width"], 3)
-        self.height = self.t["site"]["height"]
+        self.width = round(sites * self.template["site"]["width"], 3)
+        self.height = self.template["site"]["height"]
         self.cell = gdstk.Cell(name)
         self.pins = {}
         self.obstructions = []
@@ -99,23 +101,23 @@ class Cell:
 
     def frame(self):
         """Boundary, rails, NWell and pSD, as every cell of the template has them."""
-        t, w, h = self.t, self.width, self.height
-        self.rect("prBoundary", 0, 0, w, h)
-        half = t["rails"]["width"] / 2
-        self.pin("VSS", self.metal1(0, -half, w, half), label_at=(w / 2, 0))
-        self.pin("VDD", self.metal1(0, h - half, w, h + half), label_at=(w / 2, h))
-        side = t["nwell"]["side"]
-        self.rect("NWell", -side, t["nwell"]["bottom"], w + side, t["nwell"]["top"])
-        side = t["psd"]["side"]
-        self.rect("pSD", -side, t["psd"]["bottom"], w + side, t["psd"]["top"])
+        template, width, height = self.template, self.width, self.height
+        self.rect("prBoundary", 0, 0, width, height)
+        half = template["rails"]["width"] / 2
+        self.pin("VSS", self.metal1(0, -half, width, half), label_at=(width / 2, 0))
+        self.pin("VDD", self.metal1(0, height - half, width, height + half), label_at=(width / 2, height))
+        side = template["nwell"]["side"]
+        self.rect("NWell", -side, template["nwell"]["bottom"], width + side, template["nwell"]["top"])
+        side = template["psd"]["side"]
+        self.rect("pSD", -side, template["psd"]["bottom"], width + side, template["psd"]["top"])
 
     # TRACKS
 
     def track_x(self, index):
-        return round(self.t["vertical"]["offset"] + index * self.t["vertical"]["pitch"], 3)
+        return round(self.template["vertical"]["offset"] + index * self.template["vertical"]["pitch"], 3)
 
     def track_y(self, index):
-        return round(self.t["metal1"]["first_track"] + index * self.t["metal1"]["pitch"], 3)
+        return round(self.template["metal1"]["first_track"] + index * self.template["metal1"]["pitch"], 3)
 
     def landing(self):
         """Half sizes of the Metal1 that a Via1 needs, along and across the pin."""
@@ -124,26 +126,30 @@ class Cell:
 
     # TRANSISTORS
 
+    def gate_pitch(self, length):
+        """Centre distance of two gates of this length with a contacted diffusion between them."""
+        return row_template.gate_pitch(self.rules, length)
+
     def mos(self, kind, gates, length, width, nets, bottom=None, top=None):
         """A row of fingers on one Activ strip.
 
         gates are the x centres of the fingers; nets name the diffusion before,
         between and after them, None where two fingers share an uncontacted node.
         """
-        r = self.rules
+        rules = self.rules
         if len(nets) != len(gates) + 1:
             raise LayoutError(f"{self.name}: {len(gates)} gates need {len(gates) + 1} diffusion nets")
-        if length < r["Gat.a"] - 1e-9:
+        if length < rules["Gat.a"] - 1e-9:
             raise LayoutError(f"{self.name}: gate length {length} is under Gat.a")
-        band = self.t["nmos"] if kind == "n" else self.t["pmos"]
+        band = self.template["nmos"] if kind == "n" else self.template["pmos"]
         if bottom is None:
             bottom = band["bottom"] if kind == "n" else round(band["top"] - width, 3)
         top = round(bottom + width, 3)
         if bottom < band["bottom"] - 1e-9 or top > band["top"] + 1e-9:
             raise LayoutError(f"{self.name}: {kind}MOS Activ {bottom} to {top} leaves its band")
 
-        reach = r["Cnt.a"] / 2 + r["Cnt.f"] + length / 2
-        edge = r["Cnt.a"] / 2 + r["Cnt.c"]
+        reach = self.gate_pitch(length) / 2
+        edge = rules["Cnt.a"] / 2 + rules["Cnt.c"]
         columns = []
         for index, net in enumerate(nets):
             if index == 0:
@@ -153,19 +159,19 @@ class Cell:
             else:
                 x = (gates[index - 1] + gates[index]) / 2
                 gap = gates[index] - gates[index - 1] - length
-                need = 2 * r["Cnt.f"] + r["Cnt.a"] if net else r["Gat.b"]
+                need = self.gate_pitch(length) - length if net else rules["Gat.b"]
                 if gap < need - 1e-9:
                     raise LayoutError(f"{self.name}: fingers {gap:.3f} um apart need {need:.3f}")
             columns.append((round(x, 3), net))
 
-        x0 = round(columns[0][0] - edge, 3) if nets[0] else round(gates[0] - length / 2 - r["Act.c"], 3)
-        x1 = round(columns[-1][0] + edge, 3) if nets[-1] else round(gates[-1] + length / 2 + r["Act.c"], 3)
+        x0 = round(columns[0][0] - edge, 3) if nets[0] else round(gates[0] - length / 2 - rules["Act.c"], 3)
+        x1 = round(columns[-1][0] + edge, 3) if nets[-1] else round(gates[-1] + length / 2 + rules["Act.c"], 3)
         active = self.rect("Activ", x0, bottom, x1, top)
-        if (x1 - x0) * width < r["Act.d"]:
+        if (x1 - x0) * width < rules["Act.d"]:
             raise LayoutError(f"{self.name}: Activ area under Act.d")
 
         device = Mos(kind, length, width, active, [])
-        cap = r["Gat.c"]
+        cap = rules["Gat.c"]
         for x in gates:
             device.gates.append(self.rect("GatPoly", x - length / 2, bottom - cap, x + length / 2, top + cap))
         for x, net in columns:
@@ -174,48 +180,68 @@ class Cell:
         self.devices.append(device)
         return device
 
-    def contact_column(self, x, bottom, top):
-        """Contacts on one diffusion column, spread over the Activ, under a Metal1 strip."""
-        r = self.rules
-        size, space, inset = r["Cnt.a"], r["Cnt.b"], r["Cnt.c"]
-        room = top - bottom - 2 * inset
-        count = int((room - size) / (size + space) + 1e-9) + 1
+    def spread(self, low, high):
+        """Centres of the most contacts that fit between low and high, centred and on the grid."""
+        rules = self.rules
+        size, space, inset = rules["Cnt.a"], rules["Cnt.b"], rules["Cnt.c"]
+        room = high - low - 2 * inset
         if room < size - 1e-9:
-            raise LayoutError(f"{self.name}: no room for a contact at x = {x}")
+            raise LayoutError(f"{self.name}: no room for a contact between {low} and {high}")
+        count = int((room - size) / (size + space) + 1e-9) + 1
         pitch = size + space
         span = size + (count - 1) * pitch
-        first = (nm(bottom + (top - bottom - span) / 2 + size / 2) // self.grid) * self.grid / NM
-        ys = [round(first + i * pitch, 3) for i in range(count)]
+        first = (nm(low + (high - low - span) / 2 + size / 2) // self.grid) * self.grid / NM
+        return [round(first + index * pitch, 3) for index in range(count)]
+
+    def contact_column(self, x, bottom, top):
+        """Contacts on one diffusion column, spread over the Activ, under a Metal1 strip."""
+        ys = self.spread(bottom, top)
         for y in ys:
             self.contact(x, y)
-        half = size / 2
-        cap = r["M1.c1"]
+        half = self.rules["Cnt.a"] / 2
+        cap = self.rules["M1.c1"]
         return self.metal1(x - half, ys[0] - half - cap, x + half, ys[-1] + half + cap)
 
     def contact_row(self, y, x0, x1):
         """Contacts along a tie, spread over its Activ from x0 to x1."""
-        r = self.rules
-        size, space, inset = r["Cnt.a"], r["Cnt.b"], r["Cnt.c"]
-        room = x1 - x0 - 2 * inset
-        if room < size - 1e-9:
-            raise LayoutError(f"{self.name}: no room for a contact at y = {y}")
-        count = int((room - size) / (size + space) + 1e-9) + 1
-        pitch = size + space
-        span = size + (count - 1) * pitch
-        first = (nm(x0 + (x1 - x0 - span) / 2 + size / 2) // self.grid) * self.grid / NM
-        xs = [round(first + i * pitch, 3) for i in range(count)]
+        xs = self.spread(x0, x1)
         for x in xs:
             self.contact(x, y)
         return xs
 
     def gate_contact(self, x, y):
         """A contact on a GatPoly pad, with the Metal1 that covers it."""
-        r = self.rules
-        half = r["Cnt.a"] / 2
-        pad = half + r["Cnt.d"]
+        half = self.rules["Cnt.a"] / 2
+        pad = half + self.rules["Cnt.d"]
         self.rect("GatPoly", x - pad, y - pad, x + pad, y + pad)
         self.contact(x, y)
         return Rect(x - half, y - half, x + half, y + half)
+
+    def gate_strap(self, columns, track, contact_x):
+        """GatPoly joining gates at a Metal1 track, with one gate contact at contact_x.
+
+        columns holds an (NMOS gate, PMOS gate) pair for each gate column; either side
+        may be None where a column has one device. Each NMOS gate must end below the
+        track and each PMOS gate above it. Returns the contact's Metal1 landing.
+        """
+        y = self.track_y(track)
+        pad = self.rules["Cnt.a"] / 2 + self.rules["Cnt.d"]
+        gates = [gate for pair in columns for gate in pair if gate is not None]
+        if not gates:
+            raise LayoutError(f"{self.name}: a gate strap on track {track} joins no gate")
+        for nmos_gate, pmos_gate in columns:
+            if nmos_gate is not None:
+                if nmos_gate.y1 > y - pad + 1e-9:
+                    raise LayoutError(f"{self.name}: NMOS gate at x = {nmos_gate.cx} reaches track {track}")
+                self.rect("GatPoly", nmos_gate.x0, nmos_gate.y1, nmos_gate.x1, y)
+            if pmos_gate is not None:
+                if pmos_gate.y0 < y + pad - 1e-9:
+                    raise LayoutError(f"{self.name}: PMOS gate at x = {pmos_gate.cx} reaches track {track}")
+                self.rect("GatPoly", pmos_gate.x0, y, pmos_gate.x1, pmos_gate.y0)
+        left = min(min(gate.x0 for gate in gates), contact_x - pad)
+        right = max(max(gate.x1 for gate in gates), contact_x + pad)
+        self.rect("GatPoly", left, y - pad, right, y + pad)
+        return self.gate_contact(contact_x, y)
 
     # PINS AND LABELS
 
@@ -270,16 +296,16 @@ class Cell:
             if not name:
                 continue
             (x0, y0), (x1, y1) = polygon.bounding_box()
-            if name == "Metal1" and (y1 <= nm(self.t["rails"]["width"] / 2) or y0 >= nm(self.height - self.t["rails"]["width"] / 2)):
+            rail = nm(self.template["rails"]["width"] / 2)
+            if name == "Metal1" and (y1 <= rail or y0 >= nm(self.height) - rail):
                 continue
             if x0 < nm(limits[name]) - 1 or x1 > nm(self.width - limits[name]) + 1:
                 raise LayoutError(f"{self.name}: {name} at x {x0 / NM} to {x1 / NM} is closer than {limits[name]} to a side")
 
     def write(self, build):
         """Writes build/gds/NAME.gds and build/lef/NAME.lef."""
-        from jedom import lef
-
         self.check_sides()
+        definition = definitions.load(self.name)
         build = Path(build)
         library = gdstk.Library("jedom", unit=1e-9, precision=1e-9)
         library.add(self.cell)
@@ -288,7 +314,7 @@ class Cell:
         library.write_gds(str(gds))
         abstract = build / "lef" / f"{self.name}.lef"
         abstract.parent.mkdir(parents=True, exist_ok=True)
-        abstract.write_text(lef.cell_lef(self, ROOT / "cells" / self.name / f"{self.name}.cdl"))
+        abstract.write_text(lef.cell_lef(self, definition))
         return gds
 
 
@@ -296,5 +322,6 @@ def generate(build, folder):
     """Runs a generator's build and writes its views; a broken rule, template or shape stops it by name."""
     try:
         build().write(folder)
-    except (rule_table.RuleError, row_template.TemplateError, LayoutError) as error:
+    except (rule_table.RuleError, row_template.TemplateError, definitions.DefinitionError,
+            lef.LefError, LayoutError) as error:
         sys.exit(f"generation stopped: {error}")

@@ -4,8 +4,11 @@ import statistics
 import sys
 from pathlib import Path
 
+from liberty.parser import LibertyParserError, parse_liberty
+from liberty.types import EscapedString
+
 from jedom.char import cell as cells
-from jedom.char.spice import CharError, corners
+from jedom.char.spice import TRIP_HIGH, TRIP_LOW, TRIP_MIDDLE, CharError, corners
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWERS = ("rise_power", "fall_power")
@@ -13,6 +16,10 @@ POWERS = ("rise_power", "fall_power")
 
 def number(value, digits=6):
     return f"{value:.{digits}g}"
+
+
+def percent(share):
+    return number(100 * share)
 
 
 def row(values):
@@ -43,14 +50,14 @@ def header(corner):
         "  pulling_resistance_unit : \"1kohm\";",
         "  leakage_power_unit : \"1pW\";",
         "  capacitive_load_unit (1, pf);",
-        "  input_threshold_pct_rise : 50;",
-        "  input_threshold_pct_fall : 50;",
-        "  output_threshold_pct_rise : 50;",
-        "  output_threshold_pct_fall : 50;",
-        "  slew_lower_threshold_pct_rise : 20;",
-        "  slew_upper_threshold_pct_rise : 80;",
-        "  slew_lower_threshold_pct_fall : 20;",
-        "  slew_upper_threshold_pct_fall : 80;",
+        f"  input_threshold_pct_rise : {percent(TRIP_MIDDLE)};",
+        f"  input_threshold_pct_fall : {percent(TRIP_MIDDLE)};",
+        f"  output_threshold_pct_rise : {percent(TRIP_MIDDLE)};",
+        f"  output_threshold_pct_fall : {percent(TRIP_MIDDLE)};",
+        f"  slew_lower_threshold_pct_rise : {percent(TRIP_LOW)};",
+        f"  slew_upper_threshold_pct_rise : {percent(TRIP_HIGH)};",
+        f"  slew_lower_threshold_pct_fall : {percent(TRIP_LOW)};",
+        f"  slew_upper_threshold_pct_fall : {percent(TRIP_HIGH)};",
         "  slew_derate_from_library : 1;",
         "  nom_process : 1;",
         f"  nom_voltage : {number(corner.vdd)};",
@@ -142,6 +149,57 @@ def cell_area(name, lef_folder):
     raise CharError(f"{name}: no SIZE in its LEF")
 
 
+# READING
+
+class LibertyError(Exception):
+    pass
+
+
+def read(path):
+    """A Liberty file parsed by liberty-parser; one that does not parse stops with its name."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path} is missing")
+    try:
+        return parse_liberty(path.read_text())
+    except LibertyParserError as error:
+        raise LibertyError(f"{path.name} does not parse: {str(error).splitlines()[0]}") from None
+
+
+def text(group, name):
+    """An attribute as plain text, without the quotes of an escaped string; None where it is absent."""
+    value = group.get(name)
+    if isinstance(value, EscapedString):
+        return value.value
+    return None if value is None else str(value)
+
+
+def only(group, kind, name=None):
+    """The one subgroup of a kind (and name); none or several stop with what was asked."""
+    found = group.get_groups(kind, name)
+    if len(found) != 1:
+        what = f"{kind} {name}" if name else kind
+        raise LibertyError(f"{len(found)} groups {what} in {group.group_name} {' '.join(map(str, group.args))}")
+    return found[0]
+
+
+def find_cell(library, name):
+    return only(library, "cell", name)
+
+
+def read_table(group, kind):
+    """index_1, index_2 and values of a table group, as lists of floats."""
+    found = only(group, kind)
+    try:
+        slews, loads = ([float(value) for value in found.get_array(index)[0]] for index in ("index_1", "index_2"))
+        values = [[float(value) for value in line] for line in found.get_array("values")]
+    except (AttributeError, TypeError, ValueError, IndexError) as error:
+        raise LibertyError(f"{kind} table does not read: {error}") from None
+    if len(values) != len(slews) or any(len(line) != len(loads) for line in values):
+        raise LibertyError(f"{kind} table is {len(values)} rows for {len(slews)} by {len(loads)} indices")
+    return slews, loads, values
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jedom.liberty")
     parser.add_argument("cells", nargs="+")
@@ -160,5 +218,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except CharError as error:
+    except (CharError, LibertyError) as error:
         sys.exit(f"liberty stopped: {error}")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from jedom import verilog
+from jedom import liberty
 from jedom.char import cell as cells
 from jedom.char.spice import CharError, Runner, parse
 
@@ -64,8 +64,8 @@ def test_parse_fails_on_an_ngspice_error():
 # CELL FILES
 
 @pytest.mark.parametrize("name, message", [
-    ("char_no_file", "no characterisation file"),
-    ("char_foreign_pin", "pin B is not a port of the schematic"),
+    ("char_no_file", "char_no_file: definition .* is missing"),
+    ("char_foreign_pin", "port B is missing from the schematic"),
     ("char_no_function", "output Y has no function"),
     ("char_unknown_sense", "sense 'inverting'"),
     ("char_arc_from_output", "arc Y to A does not run from an input to an output"),
@@ -181,23 +181,21 @@ def measured(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def inverter():
-    return dict(verilog.groups(TYPICAL.read_text(), "cell"))[CELL]
+    return liberty.find_cell(liberty.read(TYPICAL), CELL)
 
 
-def pin(body, name):
-    return dict(verilog.groups(body, "pin"))[name]
-
-
-def numbers(text):
-    return [float(value) for value in text.split(",")]
+def pin(cell, name):
+    return liberty.only(cell, "pin", name)
 
 
 def lookup(group, kind, slew, load):
     """Table entry at an index point, found by its slew and load rather than its position."""
-    (_, body), = verilog.groups(group, kind)
-    slews, loads = (numbers(re.search(rf'{index}\s*\(\s*"([^"]*)"', body).group(1)) for index in ("index_1", "index_2"))
-    rows = [numbers(row) for row in re.findall(r'"([^"]*)"', body[body.index("values"):])]
-    return rows[slews.index(slew)][loads.index(load)]
+    slews, loads, values = liberty.read_table(group, kind)
+    return values[slews.index(slew)][loads.index(load)]
+
+
+def timing_of(cell):
+    return liberty.only(pin(cell, "Y"), "timing")
 
 
 def test_delay_and_slew_match_a_second_simulation(measured, inverter):
@@ -209,36 +207,34 @@ def test_delay_and_slew_match_a_second_simulation(measured, inverter):
         "rise_transition": times["y_rise_high"] - times["y_rise_low"],
         "fall_transition": times["y_fall_low"] - times["y_fall_high"],
     }
-    (_, timing), = verilog.groups(pin(inverter, "Y"), "timing")
-    liberty = {kind: lookup(timing, kind, 0.08, 0.012) for kind in simulated}
+    tables = {kind: lookup(timing_of(inverter), kind, 0.08, 0.012) for kind in simulated}
 
     # A swap of rise and fall must land outside the band.
     for rise, fall in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
-        assert abs(liberty[rise] / liberty[fall] - 1) > 2 * tolerance
+        assert abs(tables[rise] / tables[fall] - 1) > 2 * tolerance
     for kind, value in simulated.items():
-        assert value * 1e9 == pytest.approx(liberty[kind], rel=tolerance), kind
+        assert value * 1e9 == pytest.approx(tables[kind], rel=tolerance), kind
 
 
 def test_input_capacitance_matches_a_small_signal_integral(measured, inverter):
     simulated = measured["capacitance"]["input_charge"] / VDD * 1e12
     # Same rail-to-rail charge by another route; 3% covers quadrature and gate leakage, a factor of 2 is 50%.
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
-        assert float(verilog.attribute(pin(inverter, "A"), name)) == pytest.approx(simulated, rel=0.03), name
+        assert float(pin(inverter, "A")[name]) == pytest.approx(simulated, rel=0.03), name
 
 
 def test_leakage_matches_one_operating_point_per_state(measured, inverter):
-    liberty = {verilog.attribute(body, "when"): float(verilog.attribute(body, "value"))
-               for _, body in verilog.groups(inverter, "leakage_power")}
+    states = {liberty.text(group, "when"): float(group["value"]) for group in inverter.get_groups("leakage_power")}
     simulated = {"!A": measured["leakage"]["power_low"] * 1e12, "A": measured["leakage"]["power_high"] * 1e12}
-    assert liberty == pytest.approx(simulated, rel=0.01)
-    mean = statistics.fmean(liberty.values())
-    assert float(verilog.attribute(inverter, "cell_leakage_power")) == pytest.approx(mean, rel=1e-5)
+    assert states == pytest.approx(simulated, rel=0.01)
+    mean = statistics.fmean(states.values())
+    assert float(inverter["cell_leakage_power"]) == pytest.approx(mean, rel=1e-5)
 
 
 def test_cycle_energy_matches_rise_and_fall_power(measured, inverter):
     slew, load = 0.4, 0.03
     supply = -measured["energy"]["supply_charge"] * VDD
     internal = (supply - load * 1e-12 * VDD ** 2) * 1e12
-    (_, power), = verilog.groups(pin(inverter, "Y"), "internal_power")
-    liberty = lookup(power, "rise_power", slew, load) + lookup(power, "fall_power", slew, load)
-    assert internal == pytest.approx(liberty, rel=0.05)
+    power = liberty.only(pin(inverter, "Y"), "internal_power")
+    tables = lookup(power, "rise_power", slew, load) + lookup(power, "fall_power", slew, load)
+    assert internal == pytest.approx(tables, rel=0.05)

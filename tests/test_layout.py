@@ -1,8 +1,10 @@
 import importlib.util
 from pathlib import Path
 
+import gdstk
 import pytest
 
+from jedom import definition as definitions
 from jedom import rules as rule_table
 from jedom import template as row_template
 from jedom.layout import Cell, LayoutError, load_layers
@@ -11,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RULES = rule_table.load()
 TEMPLATE = row_template.load()
 LAYERS = load_layers()
-GENERATORS = ["PHY_X_X_TAP_X1", "STA_X_X_IN1_X2"]
+GENERATORS = definitions.discover()
 
 
 def generator(name):
@@ -95,6 +97,43 @@ def test_gate_under_gat_a_fails(scratch):
     scratch.mos("n", [0.96], 0.13, 0.74, nets=["VSS", "Y"])
     with pytest.raises(LayoutError, match="under Gat.a"):
         scratch.mos("n", [0.96], 0.125, 0.74, nets=["VSS", "Y"])
+
+
+# GATE STRAPS
+
+def strapped(scratch, track):
+    pitch = scratch.gate_pitch(0.13)
+    gates = [0.96 - pitch / 2, 0.96 + pitch / 2]
+    nmos = scratch.mos("n", gates, 0.13, 0.74, nets=["VSS", "Y", "VSS"])
+    pmos = scratch.mos("p", gates, 0.13, 1.0, nets=["VDD", "Y", "VDD"])
+    return scratch.gate_strap(list(zip(nmos.gates, pmos.gates)), track, scratch.track_x(0)), nmos, pmos
+
+
+def test_gate_strap_joins_both_gates_through_one_contact(scratch):
+    landing, nmos, pmos = strapped(scratch, 2)
+    contacts = [polygon.bounding_box() for polygon in shapes(scratch, "Cont")]
+    assert ((nm(landing.x0), nm(landing.y0)), (nm(landing.x1), nm(landing.y1))) in contacts
+    assert landing.cy == pytest.approx(scratch.track_y(2))
+    poly = gdstk.boolean(shapes(scratch, "GatPoly"), [], "or")
+    assert len(poly) == 1
+    for gate in nmos.gates + pmos.gates:
+        assert poly[0].contain((nm(gate.cx), nm(gate.cy)))
+
+
+def test_gate_strap_into_a_gate_fails(scratch):
+    with pytest.raises(LayoutError, match="reaches track 0"):
+        strapped(scratch, 0)
+
+
+def test_gate_strap_with_no_gate_fails(scratch):
+    with pytest.raises(LayoutError, match="joins no gate"):
+        scratch.gate_strap([(None, None)], 2, 0.24)
+
+
+def test_inverter_gate_pitch_is_the_template_s_for_its_longer_gate():
+    cell = generator("STA_X_X_IN1_X2").build()
+    centres = sorted({round(gate.cx, 3) for device in cell.devices for gate in device.gates})
+    assert centres[1] - centres[0] == pytest.approx(row_template.gate_pitch(RULES, 0.17))
 
 
 # CELL SIDES

@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import pytest
 
 from jedom.char import plan
 from jedom.char.plan import Plan
+
+CASES = Path(__file__).parent / "cases"
 
 # Every plan counts at three corners, so no library comes to 8,000 runs exactly.
 UNDER = {"arcs": Plan(arcs=54), "async": Plan(async_arcs=1, widths=1)}
@@ -46,3 +50,21 @@ def test_cells_with_no_arcs_count_nothing():
 def test_non_positive_bracket_fails(bracket):
     with pytest.raises(ValueError):
         plan.steps(bracket)
+
+
+# CELLS FROM THEIR FOLDERS
+
+def test_drawn_cells_are_counted_from_their_definitions():
+    library = plan.library()
+    assert library["STA_X_X_IN1_X2"] == Plan(arcs=1)
+    assert library["PHY_X_X_TAP_X1"] == Plan()
+    assert set(plan.PLANNED) <= set(library)
+
+
+def test_a_new_cell_folder_is_counted(tmp_path):
+    folder = tmp_path / "STA_X_X_ND2_X1"
+    folder.mkdir()
+    (folder / "STA_X_X_ND2_X1.toml").write_text((CASES / "char_nand2" / "char_nand2.toml").read_text())
+    library = plan.library(tmp_path)
+    assert library["STA_X_X_ND2_X1"] == Plan(arcs=2)
+    assert plan.library_runs(library) == plan.library_runs() + 3 * 2 * plan.TABLE

@@ -22,13 +22,13 @@ def pitches():
 
 
 def nudged(group, key, value):
-    t = copy.deepcopy(TEMPLATE)
-    t[group][key] = value
-    return t
+    template = copy.deepcopy(TEMPLATE)
+    template[group][key] = value
+    return template
 
 
-def reported(t, *rules, pitches=None):
-    return [line for line in row_template.problems(RULES, t, pitches) if line.startswith(tuple(f"{rule}:" for rule in rules))]
+def reported(template, *rules, pitches=None):
+    return [line for line in row_template.problems(RULES, template, pitches) if line.startswith(tuple(f"{rule}:" for rule in rules))]
 
 
 def with_value(rules, name, value):
@@ -86,6 +86,26 @@ def test_tap_pitch_over_the_latch_up_limit_is_reported(pitch, over, pitches):
     assert bool(reported(nudged("tap", "pitch", pitch), "LU.a", "LU.b", pitches=pitches)) == over
 
 
+# GATE PITCH
+
+def test_gate_pitch_matches_hand_calculation():
+    # Cnt.a 0.16 plus Cnt.f 0.11 on each side of the contact
+    assert row_template.gate_pitch(RULES, 0.13) == pytest.approx(0.16 + 2 * 0.11 + 0.13)
+    assert row_template.gate_pitch(RULES, 0.17) == pytest.approx(0.55)
+    assert TEMPLATE["gate"]["pitch"] == pytest.approx(0.51)
+
+
+@pytest.mark.parametrize("pitch", [0.505, 0.515])
+def test_gate_pitch_off_its_derivation_is_reported(pitch, pitches):
+    found = row_template.problems(RULES, nudged("gate", "pitch", pitch), pitches)
+    assert found == [f"template gate.pitch is {pitch}, derived 0.51"]
+
+
+def test_gate_length_under_gat_a_is_reported(pitches):
+    assert reported(nudged("gate", "length", 0.125), "Gat.a", pitches=pitches)
+    assert not reported(nudged("gate", "length", 0.13), "Gat.a", pitches=pitches)
+
+
 # TAP PITCH
 
 def test_tap_pitch_matches_hand_calculation():
@@ -94,10 +114,10 @@ def test_tap_pitch_matches_hand_calculation():
 
 
 def test_tap_pitch_shrinks_as_the_nmos_band_moves_away_from_its_tie():
-    t = copy.deepcopy(TEMPLATE)
-    t["nmos"]["bottom"] += 1.36
-    t["nmos"]["top"] += 1.36
-    pitch = row_template.tap_pitch(RULES, t)
+    template = copy.deepcopy(TEMPLATE)
+    template["nmos"]["bottom"] += 1.36
+    template["nmos"]["top"] += 1.36
+    pitch = row_template.tap_pitch(RULES, template)
     assert pitch < row_template.tap_pitch(RULES, TEMPLATE)
     assert pitch == pytest.approx(hand_pitch(nmos_across=3.0))
 
@@ -137,6 +157,6 @@ def test_nan_in_the_template_fails(tmp_path):
 
 
 def test_metal1_tracks_closer_than_m1_b_are_reported():
-    t = copy.deepcopy(TEMPLATE)
-    t["metal1"].update(pitch=0.30, first_track=0.60, last_track=4.02)
-    assert reported(t, "M1.b")
+    template = copy.deepcopy(TEMPLATE)
+    template["metal1"].update(pitch=0.30, first_track=0.60, last_track=4.02)
+    assert reported(template, "M1.b")

@@ -1,5 +1,4 @@
 import sys
-from pathlib import Path
 
 from jedom import rules as rule_table
 from jedom import template as row_template
@@ -12,15 +11,14 @@ def build(rules=None, template=None):
     rules = rules or rule_table.load()
     template = template or row_template.load_checked(rules=rules)
     cell = Cell(NAME, template["tap"]["sites"], rules, template)
-    r, t = cell.rules, cell.t
     cell.frame()
 
     # TIES
     # The P+ tie sits across the VSS rail and the N+ tie across the VDD rail, each shared with the flipped row.
-    half = t["tap"]["tie_height"] / 2
-    x0, x1 = r["Act.b"] / 2, cell.width - r["Act.b"] / 2
+    half = template["tap"]["tie_height"] / 2
+    x0, x1 = rules["Act.b"] / 2, cell.width - rules["Act.b"] / 2
     cell.rect("Activ", x0, -half, x1, half)
-    cell.rect("pSD", 0, -half - r["pSD.c1"], cell.width, half + r["pSD.c1"])
+    cell.rect("pSD", 0, -half - rules["pSD.c1"], cell.width, half + rules["pSD.c1"])
     cell.contact_row(0, x0, x1)
     cell.rect("Activ", x0, cell.height - half, x1, cell.height + half)
     cell.contact_row(cell.height, x0, x1)

@@ -1,5 +1,4 @@
 import sys
-from pathlib import Path
 
 from jedom.layout import Cell, generate
 
@@ -13,39 +12,30 @@ OUTPUT_TRACK = 3
 
 def build(rules=None, template=None):
     cell = Cell(NAME, SITES, rules, template)
-    r = cell.rules
     cell.frame()
 
     # FINGERS
-    # Two fingers share the drain in the middle of the cell; the gate pitch is set by the longer PMOS.
+    # Two fingers share the drain in the middle of the cell; the longer PMOS sets the gate pitch.
     middle = cell.width / 2
-    reach = r["Cnt.a"] / 2 + r["Cnt.f"] + max(NMOS["length"], PMOS["length"]) / 2
-    gates = [round(middle - reach, 3), round(middle + reach, 3)]
-    n = cell.mos("n", gates, nets=["VSS", "Y", "VSS"], **NMOS)
-    p = cell.mos("p", gates, nets=["VDD", "Y", "VDD"], **PMOS)
+    half_pitch = cell.gate_pitch(max(NMOS["length"], PMOS["length"])) / 2
+    gates = [round(middle - half_pitch, 3), round(middle + half_pitch, 3)]
+    nmos = cell.mos("n", gates, nets=["VSS", "Y", "VSS"], **NMOS)
+    pmos = cell.mos("p", gates, nets=["VDD", "Y", "VDD"], **PMOS)
 
-    # GATES
-    y = cell.track_y(INPUT_TRACK)
-    pad = r["Cnt.a"] / 2 + r["Cnt.d"]
-    x_in = cell.track_x(0)
-    cell.rect("GatPoly", x_in - pad, y - pad, gates[-1] + PMOS["length"] / 2, y + pad)
-    for x, (ngate, pgate) in zip(gates, zip(n.gates, p.gates)):
-        cell.rect("GatPoly", x - NMOS["length"] / 2, ngate.y1, x + NMOS["length"] / 2, y)
-        cell.rect("GatPoly", x - PMOS["length"] / 2, y, x + PMOS["length"] / 2, pgate.y0)
-    cell.gate_contact(x_in, y)
+    # INPUT
+    cell.gate_strap(list(zip(nmos.gates, pmos.gates)), INPUT_TRACK, cell.track_x(0))
     cell.signal_pin("A", INPUT_TRACK, 0)
 
     # SOURCES TO RAILS
-    half_rail = cell.t["rails"]["width"] / 2
-    for strip in n.strips["VSS"]:
+    for strip in nmos.strips["VSS"]:
         cell.net_metal("VSS", cell.metal1(strip.x0, 0, strip.x1, strip.y1))
-    for strip in p.strips["VDD"]:
+    for strip in pmos.strips["VDD"]:
         cell.net_metal("VDD", cell.metal1(strip.x0, strip.y0, strip.x1, cell.height))
 
     # OUTPUT
-    ndrain, pdrain = n.strips["Y"][0], p.strips["Y"][0]
-    cell.net_metal("Y", cell.metal1(ndrain.x0, ndrain.y0, pdrain.x1, pdrain.y1))
-    cell.signal_pin("Y", OUTPUT_TRACK, 2, x0=ndrain.x0)
+    nmos_drain, pmos_drain = nmos.strips["Y"][0], pmos.strips["Y"][0]
+    cell.net_metal("Y", cell.metal1(nmos_drain.x0, nmos_drain.y0, pmos_drain.x1, pmos_drain.y1))
+    cell.signal_pin("Y", OUTPUT_TRACK, 2, x0=nmos_drain.x0)
     return cell
 
 

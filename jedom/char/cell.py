@@ -1,13 +1,12 @@
 import itertools
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from jedom.cdl import CdlError, subcircuit
+from jedom import definition as definitions
 from jedom.char.spice import CharError
+from jedom.definition import DefinitionError
 
-ROOT = Path(__file__).resolve().parents[2]
 SENSES = ("positive_unate", "negative_unate")
 SUPPLIES = ("VDD", "VSS")
 
@@ -54,36 +53,17 @@ def _ascending(name, values, what):
     return [float(v) for v in values]
 
 
-def ports_of(cdl, name):
-    try:
-        return subcircuit(cdl, name)[0]
-    except CdlError as error:
-        raise CharError(str(error)) from None
-
-
 def load(name, folder=None):
-    folder = Path(folder or ROOT / "cells" / name)
-    path = folder / f"{name}.toml"
-    if not path.is_file():
-        raise CharError(f"{name}: no characterisation file {path}")
-    data = tomllib.loads(path.read_text())
-    ports = ports_of(folder / f"{name}.cdl", name)
-
-    directions, functions = {}, {}
-    for pin, entry in data.get("pin", {}).items():
-        if pin not in ports:
-            raise CharError(f"{name}: pin {pin} is not a port of the schematic")
-        if entry.get("direction") not in ("input", "output"):
-            raise CharError(f"{name}: pin {pin} has no direction")
-        directions[pin] = entry["direction"]
-        if entry["direction"] == "output":
-            if not entry.get("function"):
-                raise CharError(f"{name}: output {pin} has no function")
-            functions[pin] = entry["function"]
-    signals = [port for port in ports if port not in SUPPLIES]
-    missing = [port for port in signals if port not in directions]
-    if missing:
-        raise CharError(f"{name}: no entry for {', '.join(missing)}")
+    folder = Path(folder or definitions.folder_of(name))
+    try:
+        definition = definitions.load(name, folder)
+        found = definitions.schematic_problems(definition, folder / f"{name}.cdl")
+    except DefinitionError as error:
+        raise CharError(str(error)) from None
+    if found:
+        raise CharError(found[0])
+    data = definition.data
+    directions = {port.name: port.direction for port in definition.signals}
 
     arcs = []
     for entry in data.get("arc", []):
@@ -97,13 +77,13 @@ def load(name, folder=None):
     index = data.get("index", {})
     return CellSpec(
         name=name,
-        ports=signals,
+        ports=[port.name for port in definition.signals],
         directions=directions,
-        functions=functions,
+        functions=definition.functions,
         arcs=arcs,
         slews=_ascending(name, index.get("slew_ns"), "slew") if arcs else [],
         loads=_ascending(name, index.get("load_pf"), "load") if arcs else [],
-        footprint=data.get("footprint", ""),
+        footprint=definition.footprint,
         settle_ns_per_pf=float(data.get("settle_ns_per_pf", 40.0)),
         drive_kohm=float(data.get("drive_kohm", 1.5)),
     )

@@ -1,14 +1,13 @@
 from jedom.char import cell as cells
-from jedom.char.spice import CharError, header
+from jedom.char.spice import TRIP_HIGH, TRIP_LOW, TRIP_MIDDLE, CharError, header
 
-# Slew thresholds and the ramp that makes a given 20% to 80% slew.
-LOW, HIGH = 0.2, 0.8
 START_NS = 0.2
 REFERENCE = (3, 3)
 
 
 def ramp(slew):
-    return slew / (HIGH - LOW)
+    """Full swing of a straight ramp whose slew between the trip points is the given one."""
+    return slew / (TRIP_HIGH - TRIP_LOW)
 
 
 def node(pin):
@@ -60,8 +59,8 @@ def arc_deck(spec, arc, side, corner, netlist, slew, load):
     lines.append(f".tran {step(spec, edge, load):.4g}n {stop:.6g}n 0 {step(spec, edge, load):.4g}n")
 
     related, out = node(arc.related), node(arc.pin)
-    middle = 0.5 * vdd
-    low, high = LOW * vdd, HIGH * vdd
+    middle = TRIP_MIDDLE * vdd
+    low, high = TRIP_LOW * vdd, TRIP_HIGH * vdd
     lines += [
         f".meas tran delay_first trig v({related}) val={middle:g} rise=1 targ v({out}) val={middle:g} {outward}=1",
         f".meas tran delay_second trig v({related}) val={middle:g} fall=1 targ v({out}) val={middle:g} {backward}=1",

@@ -2,6 +2,8 @@ import math
 import sys
 from dataclasses import dataclass
 
+from jedom import definition as definitions
+
 BUDGET_RUNS = 8000
 CORNERS = 3
 TABLE = 7 * 7
@@ -55,8 +57,8 @@ def cell_runs(plan):
 
 # The planned library, from the cell tables of the plan. Domino cells get one
 # minimum clock width each, the precharge phase; flip-flops get CLK high, CLK low
-# and each asynchronous pin low.
-LIBRARY = {
+# and each asynchronous pin low. A cell with a folder is counted from its definition instead.
+PLANNED = {
     "STA_X_X_IN1_X2": Plan(arcs=1),
     "PHY_X_X_TAP_X1": Plan(),
     "DOM_N_F_AN2_X1": Plan(arcs=3, widths=1),
@@ -75,15 +77,25 @@ LIBRARY = {
 }
 
 
-def library_runs(library=None, corners=CORNERS):
-    library = LIBRARY if library is None else library
-    return corners * sum(cell_runs(plan) for plan in library.values())
+def from_definition(definition):
+    return Plan(arcs=len(definition.data.get("arc", [])))
 
 
-def main(library=None):
-    library = LIBRARY if library is None else library
-    total = library_runs(library)
-    for name, plan in library.items():
+def library(cells=definitions.CELLS):
+    """Every cell with a folder from its definition, and the planned cells that have none yet."""
+    drawn = {definition.name: from_definition(definition) for definition in definitions.load_all(cells)}
+    return {**{name: plan for name, plan in PLANNED.items() if name not in drawn}, **drawn}
+
+
+def library_runs(cells=None, corners=CORNERS):
+    cells = library() if cells is None else cells
+    return corners * sum(cell_runs(plan) for plan in cells.values())
+
+
+def main(cells=None):
+    library_plan = library() if cells is None else cells
+    total = library_runs(library_plan)
+    for name, plan in library_plan.items():
         print(f"{name:18} {CORNERS * cell_runs(plan):6d}")
     cost = MEASURED_CPU_S["STA_X_X_IN1_X2"]
     print(f"{'library':18} {total:6d} of {BUDGET_RUNS}")

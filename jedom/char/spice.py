@@ -14,6 +14,11 @@ MODELS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# Trip points as shares of VDD: delays at the middle, slews from low to high
+TRIP_LOW = 0.2
+TRIP_MIDDLE = 0.5
+TRIP_HIGH = 0.8
+
 
 class CharError(Exception):
     pass

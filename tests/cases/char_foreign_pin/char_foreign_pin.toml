@@ -1,9 +1,10 @@
-[pin.B]
-direction = "input"
-
-[pin.Y]
-direction = "output"
-function = "!A"
+class = "core"
+ports = [
+  { name = "Y", direction = "output", function = "!A" },
+  { name = "B", direction = "input" },
+  { name = "VDD", direction = "inout", use = "power" },
+  { name = "VSS", direction = "inout", use = "ground" },
+]
 
 [[arc]]
 related = "B"

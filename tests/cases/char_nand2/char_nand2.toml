@@ -1,12 +1,11 @@
-[pin.A]
-direction = "input"
-
-[pin.B]
-direction = "input"
-
-[pin.Y]
-direction = "output"
-function = "!(A&B)"
+class = "core"
+ports = [
+  { name = "A", direction = "input" },
+  { name = "B", direction = "input" },
+  { name = "Y", direction = "output", function = "!(A&B)" },
+  { name = "VDD", direction = "inout", use = "power" },
+  { name = "VSS", direction = "inout", use = "ground" },
+]
 
 [[arc]]
 related = "A"

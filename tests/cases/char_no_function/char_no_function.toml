@@ -1,8 +1,10 @@
-[pin.A]
-direction = "input"
-
-[pin.Y]
-direction = "output"
+class = "core"
+ports = [
+  { name = "A", direction = "input" },
+  { name = "Y", direction = "output" },
+  { name = "VDD", direction = "inout", use = "power" },
+  { name = "VSS", direction = "inout", use = "ground" },
+]
 
 [[arc]]
 related = "A"

@@ -1,9 +1,10 @@
-[pin.A]
-direction = "input"
-
-[pin.Y]
-direction = "output"
-function = "!A"
+class = "core"
+ports = [
+  { name = "A", direction = "input" },
+  { name = "Y", direction = "output", function = "!A" },
+  { name = "VDD", direction = "inout", use = "power" },
+  { name = "VSS", direction = "inout", use = "ground" },
+]
 
 [[arc]]
 related = "A"

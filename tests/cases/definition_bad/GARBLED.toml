@@ -1,0 +1,3 @@
+class = "core"
+ports = [
+  { name = "A", direction = "input" 

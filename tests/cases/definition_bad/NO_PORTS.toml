@@ -1,0 +1,2 @@
+class = "core"
+ports = []

@@ -1,0 +1,8 @@
+class = "core"
+ports = [
+  { name = "A", direction = "input" },
+  { name = "Y", direction = "output", function = "!A" },
+  { name = "VDD", direction = "inout", use = "power" },
+  { name = "VDD2", direction = "inout", use = "power" },
+  { name = "VSS", direction = "inout", use = "ground" },
+]

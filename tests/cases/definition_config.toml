@@ -1,0 +1,10 @@
+[library]
+cells = ["INV_GONE", "INV_GOOD", "INV_MISSING_PORT", "INV_REORDERED", "INV_WRONG_DIRECTION"]
+
+[[cell]]
+name = "INV_GOOD"
+ports = "A Y VSS VDD"
+
+[[cell]]
+name = "INV_REORDERED"
+ports = "A Y VDD VSS"

@@ -1,0 +1,5 @@
+.SUBCKT INV_WRONG_DIRECTION A Y VDD VSS
+*.PININFO A:I Y:B VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.56u l=0.17u
+.ENDS

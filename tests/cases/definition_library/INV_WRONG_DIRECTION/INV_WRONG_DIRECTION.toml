@@ -1,0 +1,7 @@
+class = "core"
+ports = [
+  { name = "A", direction = "input" },
+  { name = "Y", direction = "output", function = "!A" },
+  { name = "VDD", direction = "inout", use = "power" },
+  { name = "VSS", direction = "inout", use = "ground" },
+]

@@ -1,0 +1,3 @@
+.SUBCKT TAP_GOOD VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -19,10 +19,14 @@ On a fresh machine, from the repository root:
 | ngspice 45 with the kit's OSDI models | characterisation and the tests' second simulations |
 | Magic and Netgen | extraction and LVS inside signoff |
 | KLayout | the kit's DRC deck inside signoff |
-| Python 3.11 with venv | generators and characterisation; `make` installs gdstk and pytest from PyPI |
+| Python 3.11 with venv | generators and characterisation; `make` installs gdstk, liberty-parser and pytest from PyPI |
 | GNU make, patch | the build and signoff's fault copies |
 
-`PDK_ROOT` must hold `ihp-sg13g2`. No package has been replaced by another.
+`PDK_ROOT` must hold `ihp-sg13g2`. No package has been replaced by another. We read Liberty back with liberty-parser 0.0.29, which reads every file we write.
+
+## Adding a cell
+
+A cell is a folder `cells/CELL/` with its definition, generator and hand-written CDL, and one entry in the `[library]` list of `signoff/jedom.toml`. The Makefile, the tests and the run plan find it from the folder. `tests/test_definition.py` holds the CDL's port order and `*.PININFO` and the signoff configuration to the definition, and names the cell where they disagree.
 
 ## Where things are
 
@@ -31,7 +35,7 @@ On a fresh machine, from the repository root:
 | `tech/` | rule table, layer map, row template, site LEF |
 | `jedom/` | rule loader, template checks, drawing code, LEF, Liberty and Verilog writers |
 | `jedom/char/` | characterisation, the run plan and kit-neighbour comparison |
-| `cells/CELL/` | generator, schematic, characterisation settings, LEF, Verilog, notes |
+| `cells/CELL/` | definition (`CELL.toml`: class, ports in schematic order, functions, characterisation settings), generator, schematic, LEF, Verilog, notes |
 | `lib/` | Liberty at the three corners |
 | `signoff/` | signoff configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, fault patches in `tests/faults/` |
