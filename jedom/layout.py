@@ -130,17 +130,34 @@ class Cell:
         """Centre distance of two gates of this length with a contacted diffusion between them."""
         return row_template.gate_pitch(self.rules, length)
 
-    def mos(self, kind, gates, length, width, nets, bottom=None, top=None):
-        """A row of fingers on one Activ strip.
+    def contact_reach(self, narrow):
+        """Distance from a gate edge to the centre of a contact beside it.
 
-        gates are the x centres of the fingers; nets name the diffusion before,
-        between and after them, None where two fingers share an uncontacted node.
+        Beside a narrow finger the contact sits on a pad of Activ wider than the
+        finger, and the pad keeps Gat.d from the gate's end cap.
         """
         rules = self.rules
+        clearance = max(rules["Cnt.f"], rules["Gat.d"] + rules["Cnt.c"]) if narrow else rules["Cnt.f"]
+        return clearance + rules["Cnt.a"] / 2
+
+    def mos(self, kind, gates, length, width, nets, bottom=None, spans=None):
+        """A row of fingers on one Activ strip.
+
+        gates are the x centres of the fingers and length is one gate length or one
+        for each finger; nets name the diffusion before, between and after them,
+        None where two fingers share an uncontacted node. A finger narrower than a
+        contact gets pads of contact height under its contacts, flush with the band
+        edge of the strip. spans limits the contacts of a net to a height range.
+        """
+        rules = self.rules
+        lengths = list(length) if isinstance(length, (list, tuple)) else [length] * len(gates)
+        if len(lengths) != len(gates):
+            raise LayoutError(f"{self.name}: {len(gates)} gates with {len(lengths)} lengths")
         if len(nets) != len(gates) + 1:
             raise LayoutError(f"{self.name}: {len(gates)} gates need {len(gates) + 1} diffusion nets")
-        if length < rules["Gat.a"] - 1e-9:
-            raise LayoutError(f"{self.name}: gate length {length} is under Gat.a")
+        for value in lengths:
+            if value < rules["Gat.a"] - 1e-9:
+                raise LayoutError(f"{self.name}: gate length {value} is under Gat.a")
         band = self.template["nmos"] if kind == "n" else self.template["pmos"]
         if bottom is None:
             bottom = band["bottom"] if kind == "n" else round(band["top"] - width, 3)
@@ -148,35 +165,51 @@ class Cell:
         if bottom < band["bottom"] - 1e-9 or top > band["top"] + 1e-9:
             raise LayoutError(f"{self.name}: {kind}MOS Activ {bottom} to {top} leaves its band")
 
-        reach = self.gate_pitch(length) / 2
+        pad_height = rules["Cnt.a"] + 2 * rules["Cnt.c"]
+        narrow = width < pad_height - 1e-9
+        if narrow:
+            pad_bottom = bottom if kind == "n" else round(top - pad_height, 3)
+            pad_top = round(pad_bottom + pad_height, 3)
+            if pad_bottom < band["bottom"] - 1e-9 or pad_top > band["top"] + 1e-9:
+                raise LayoutError(f"{self.name}: contact pads of a {width} um finger leave the band")
+        reach = self.contact_reach(narrow)
         edge = rules["Cnt.a"] / 2 + rules["Cnt.c"]
         columns = []
         for index, net in enumerate(nets):
             if index == 0:
-                x = gates[0] - reach
+                x = gates[0] - lengths[0] / 2 - reach
             elif index == len(gates):
-                x = gates[-1] + reach
+                x = gates[-1] + lengths[-1] / 2 + reach
             else:
-                x = (gates[index - 1] + gates[index]) / 2
-                gap = gates[index] - gates[index - 1] - length
-                need = self.gate_pitch(length) - length if net else rules["Gat.b"]
-                if gap < need - 1e-9:
-                    raise LayoutError(f"{self.name}: fingers {gap:.3f} um apart need {need:.3f}")
+                left, right = gates[index - 1] + lengths[index - 1] / 2, gates[index] - lengths[index] / 2
+                x = (left + right) / 2
+                need = 2 * reach if net else rules["Gat.b"]
+                if right - left < need - 1e-9:
+                    raise LayoutError(f"{self.name}: fingers {right - left:.3f} um apart need {need:.3f}")
             columns.append((round(x, 3), net))
 
-        x0 = round(columns[0][0] - edge, 3) if nets[0] else round(gates[0] - length / 2 - rules["Act.c"], 3)
-        x1 = round(columns[-1][0] + edge, 3) if nets[-1] else round(gates[-1] + length / 2 + rules["Act.c"], 3)
+        x0 = round(columns[0][0] - edge, 3) if nets[0] else round(gates[0] - lengths[0] / 2 - rules["Act.c"], 3)
+        x1 = round(columns[-1][0] + edge, 3) if nets[-1] else round(gates[-1] + lengths[-1] / 2 + rules["Act.c"], 3)
         active = self.rect("Activ", x0, bottom, x1, top)
-        if (x1 - x0) * width < rules["Act.d"]:
+        area = (x1 - x0) * width
+        if narrow:
+            for x, net in columns:
+                if net:
+                    self.rect("Activ", x - edge, pad_bottom, x + edge, pad_top)
+                    area += 2 * edge * (pad_height - width)
+        if area < rules["Act.d"]:
             raise LayoutError(f"{self.name}: Activ area under Act.d")
 
-        device = Mos(kind, length, width, active, [])
+        device = Mos(kind, lengths[0], width, active, [])
         cap = rules["Gat.c"]
-        for x in gates:
-            device.gates.append(self.rect("GatPoly", x - length / 2, bottom - cap, x + length / 2, top + cap))
+        for x, value in zip(gates, lengths):
+            device.gates.append(self.rect("GatPoly", x - value / 2, bottom - cap, x + value / 2, top + cap))
+        spans = spans or {}
         for x, net in columns:
             if net:
-                device.strips.setdefault(net, []).append(self.contact_column(x, bottom, top))
+                low, high = (pad_bottom, pad_top) if narrow else (bottom, top)
+                low, high = spans.get(net, (low, high))
+                device.strips.setdefault(net, []).append(self.contact_column(x, low, high))
         self.devices.append(device)
         return device
 
@@ -221,23 +254,26 @@ class Cell:
         """GatPoly joining gates at a Metal1 track, with one gate contact at contact_x.
 
         columns holds an (NMOS gate, PMOS gate) pair for each gate column; either side
-        may be None where a column has one device. Each NMOS gate must end below the
-        track and each PMOS gate above it. Returns the contact's Metal1 landing.
+        may be None where a column has one device. The strap keeps Gat.d from the Activ
+        under each gate it joins. Returns the contact's Metal1 landing.
         """
+        rules = self.rules
         y = self.track_y(track)
-        pad = self.rules["Cnt.a"] / 2 + self.rules["Cnt.d"]
+        pad = rules["Cnt.a"] / 2 + rules["Cnt.d"]
         gates = [gate for pair in columns for gate in pair if gate is not None]
         if not gates:
             raise LayoutError(f"{self.name}: a gate strap on track {track} joins no gate")
         for nmos_gate, pmos_gate in columns:
             if nmos_gate is not None:
-                if nmos_gate.y1 > y - pad + 1e-9:
+                if nmos_gate.y1 - rules["Gat.c"] + rules["Gat.d"] > y - pad + 1e-9:
                     raise LayoutError(f"{self.name}: NMOS gate at x = {nmos_gate.cx} reaches track {track}")
-                self.rect("GatPoly", nmos_gate.x0, nmos_gate.y1, nmos_gate.x1, y)
+                if nmos_gate.y1 < y:
+                    self.rect("GatPoly", nmos_gate.x0, nmos_gate.y1, nmos_gate.x1, y)
             if pmos_gate is not None:
-                if pmos_gate.y0 < y + pad - 1e-9:
+                if pmos_gate.y0 + rules["Gat.c"] - rules["Gat.d"] < y + pad - 1e-9:
                     raise LayoutError(f"{self.name}: PMOS gate at x = {pmos_gate.cx} reaches track {track}")
-                self.rect("GatPoly", pmos_gate.x0, y, pmos_gate.x1, pmos_gate.y0)
+                if pmos_gate.y0 > y:
+                    self.rect("GatPoly", pmos_gate.x0, y, pmos_gate.x1, pmos_gate.y0)
         left = min(min(gate.x0 for gate in gates), contact_x - pad)
         right = max(max(gate.x1 for gate in gates), contact_x + pad)
         self.rect("GatPoly", left, y - pad, right, y + pad)
@@ -276,6 +312,11 @@ class Cell:
                 left = round(left - grow, 3)
         rect = self.metal1(left, y - half, right, y + half)
         return self.pin(net, rect, label_at=(x, y))
+
+    def inner_wire(self, rect):
+        """Metal1 of an inner net, which the LEF carries as an obstruction."""
+        self.obstruct("Metal1", rect)
+        return rect
 
     def inner_label(self, net, x, y):
         """A Metal1 text label for an inner net, so benches can probe it. It is not a LEF pin."""
