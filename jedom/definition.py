@@ -14,7 +14,8 @@ CLASSES = ("core", "tap", "fill")
 DIRECTIONS = ("input", "output", "inout")
 USES = ("signal", "power", "ground")
 PININFO = {"I": "input", "O": "output", "B": "inout"}
-KEYS = {"class", "footprint", "ports", "precharge", "arc", "index", "width", "input_rule", "settle_ns_per_pf", "drive_kohm"}
+KEYS = {"class", "footprint", "ports", "precharge", "nodes", "arc", "index", "width", "input_rule",
+        "settle_ns_per_pf", "drive_kohm"}
 
 
 class DefinitionError(Exception):

@@ -12,6 +12,7 @@ from jedom.char.spice import TRIP_HIGH, TRIP_LOW, TRIP_MIDDLE, CharError, corner
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWERS = ("rise_power", "fall_power")
+WIDTHS = {"low": "min_pulse_width_low", "high": "min_pulse_width_high"}
 
 
 def number(value, digits=6):
@@ -100,13 +101,17 @@ def cell_group(spec, result, area):
                   f'      when : "{item["when"]}";', "    }"]
 
     slews, loads = result["slews"], result["loads"]
+    widths = {item["pin"]: item for item in result.get("widths", [])}
     for pin in spec.inputs:
         caps = result["capacitance"][pin]
         lines += [f"    pin ({pin}) {{", "      direction : input;",
                   f"      capacitance : {number((caps['rise'] + caps['fall']) / 2)};",
                   f"      rise_capacitance : {number(caps['rise'])};",
                   f"      fall_capacitance : {number(caps['fall'])};",
-                  f"      max_transition : {number(slews[-1])};", "    }"]
+                  f"      max_transition : {number(slews[-1])};"]
+        if pin in widths:
+            lines.append(f"      {WIDTHS[widths[pin]['level']]} : {number(widths[pin]['ns'])};")
+        lines.append("    }")
     for pin in spec.outputs:
         lines += [f"    pin ({pin}) {{", "      direction : output;",
                   f'      function : "{spec.functions[pin]}";',
@@ -115,11 +120,11 @@ def cell_group(spec, result, area):
         for arc in (a for a in result["arcs"] if a["pin"] == pin):
             lines += ["      timing () {", f'        related_pin : "{arc["related"]}";',
                       f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
-            for kind in TABLES:
+            for kind in (kind for kind in TABLES if kind in arc):
                 lines += table(kind, "delay_7x7", slews, loads, arc[kind], 8)
             lines.append("      }")
             lines += ["      internal_power () {", f'        related_pin : "{arc["related"]}";']
-            for kind in POWERS:
+            for kind in (kind for kind in POWERS if kind in arc):
                 lines += table(kind, "energy_7x7", slews, loads, arc[kind], 8)
             lines.append("      }")
         lines.append("    }")

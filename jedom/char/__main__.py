@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from jedom.char import cell as cells
-from jedom.char import combinational
+from jedom.char import combinational, domino
 from jedom.char.spice import CharError, Runner, corners
 
 
@@ -29,6 +29,8 @@ def main(argv=None):
             raise CharError(f"{name}: extracted netlist {netlist} is missing")
         for corner in chosen:
             result = combinational.characterise(spec, corner, netlist, runner)
+            if spec.clock:
+                result.update(domino.characterise(spec, corner, netlist, runner))
             path = out / corner.name / f"{name}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(result, indent=1) + "\n")

@@ -1,6 +1,6 @@
 import itertools
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from jedom import definition as definitions
@@ -9,6 +9,8 @@ from jedom.definition import DefinitionError
 
 SENSES = ("positive_unate", "negative_unate")
 SUPPLIES = ("VDD", "VSS")
+EDGES = ("rise", "fall")
+LEVELS = ("low", "high")
 
 
 @dataclass
@@ -16,6 +18,14 @@ class Arc:
     related: str
     pin: str
     sense: str
+    edges: tuple = EDGES
+
+
+@dataclass(frozen=True)
+class Clock:
+    """The clock pin of a dynamic cell and the level at which it precharges."""
+    pin: str
+    precharge: int
 
 
 @dataclass
@@ -30,6 +40,10 @@ class CellSpec:
     footprint: str = ""
     settle_ns_per_pf: float = 40.0
     drive_kohm: float = 1.5
+    clock: Clock = None
+    nodes: dict = field(default_factory=dict)
+    widths: list = field(default_factory=list)
+    input_rule: dict = field(default_factory=dict)
 
     @property
     def inputs(self):
@@ -65,14 +79,29 @@ def load(name, folder=None):
     data = definition.data
     directions = {port.name: port.direction for port in definition.signals}
 
+    clock = _clock(name, data.get("precharge"), directions)
     arcs = []
     for entry in data.get("arc", []):
-        arc = Arc(entry.get("related"), entry.get("pin"), entry.get("sense"))
+        arc = Arc(entry.get("related"), entry.get("pin"), entry.get("sense"), tuple(entry.get("edges", EDGES)))
         if directions.get(arc.related) != "input" or directions.get(arc.pin) != "output":
             raise CharError(f"{name}: arc {arc.related} to {arc.pin} does not run from an input to an output")
         if arc.sense not in SENSES:
             raise CharError(f"{name}: arc {arc.related} to {arc.pin} has sense {arc.sense!r}")
+        if not arc.edges or any(edge not in EDGES for edge in arc.edges) or len(set(arc.edges)) != len(arc.edges):
+            raise CharError(f"{name}: arc {arc.related} to {arc.pin} has edges {list(arc.edges)}")
         arcs.append(arc)
+
+    widths = []
+    for entry in data.get("width", []):
+        if entry.get("pin") not in directions or directions[entry["pin"]] != "input" or entry.get("level") not in LEVELS:
+            raise CharError(f"{name}: pulse width {entry} needs an input pin and a level, low or high")
+        widths.append((entry["pin"], entry["level"]))
+    rule = data.get("input_rule", {})
+    if rule and clock is None:
+        raise CharError(f"{name}: an input rule needs a precharge clock")
+    nodes = data.get("nodes", {})
+    if clock and not all(isinstance(nodes.get(kind), str) for kind in ("dynamic", "inner")):
+        raise CharError(f"{name}: a precharged cell names its dynamic and inner nodes")
 
     index = data.get("index", {})
     return CellSpec(
@@ -86,7 +115,21 @@ def load(name, folder=None):
         footprint=definition.footprint,
         settle_ns_per_pf=float(data.get("settle_ns_per_pf", 40.0)),
         drive_kohm=float(data.get("drive_kohm", 1.5)),
+        clock=clock,
+        nodes=nodes,
+        widths=widths,
+        input_rule=rule,
     )
+
+
+def _clock(name, precharge, directions):
+    """The clock of precharge = "!CLK" (precharging low) or "CLK" (precharging high)."""
+    if precharge is None:
+        return None
+    found = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", precharge) if isinstance(precharge, str) else None
+    if not found or directions.get(found.group(2)) != "input":
+        raise CharError(f"{name}: precharge {precharge!r} is not an input pin or its negation")
+    return Clock(found.group(2), 0 if found.group(1) else 1)
 
 
 # FUNCTIONS

@@ -4,6 +4,9 @@ from jedom.char.spice import TRIP_HIGH, TRIP_LOW, TRIP_MIDDLE, CharError, header
 START_NS = 0.2
 REFERENCE = (3, 3)
 
+# A data edge of a dynamic cell waits this long after the clock enters evaluation.
+EVALUATION_WAIT_NS = 0.5
+
 
 def ramp(slew):
     """Full swing of a straight ramp whose slew between the trip points is the given one."""
@@ -33,27 +36,54 @@ def step(spec, edge, load):
     return min(max(min(edge, output) / 10, 0.0005), 0.02)
 
 
+def pwl(points):
+    """PWL source text from (time in ns, voltage) pairs; a repeat of the previous point is dropped."""
+    kept = [point for index, point in enumerate(points) if index == 0 or point != points[index - 1]]
+    return "PWL(" + " ".join(f"{time:.6g}n {volts:.6g}" for time, volts in kept) + ")"
+
+
+def opposite(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
 def arc_deck(spec, arc, side, corner, netlist, slew, load):
-    """One run: the related pin rises and then falls, the output answers each edge."""
+    """One run: the related pin rises and then falls, the output answers each edge.
+
+    A data pin of a dynamic cell moves only as its function allows: the clock leaves
+    precharge before the rise and returns to it before the fall, so the fall moves
+    nothing at the output and only its input charge is measured.
+    """
     vdd = corner.vdd
     edge = ramp(slew)
     settle = 2 * edge + 1.0 + spec.settle_ns_per_pf * load
-    first = START_NS
-    second = first + edge + settle
-    stop = second + edge + settle
     outward = "rise" if arc.sense == "positive_unate" else "fall"
-    backward = "fall" if outward == "rise" else "rise"
+    data = spec.clock is not None and arc.related != spec.clock.pin
+    if data and spec.clock.precharge != 0:
+        raise CharError(f"{spec.name}: a clock that precharges high is not characterised yet")
+
+    if data:
+        evaluate = START_NS
+        first = evaluate + edge + EVALUATION_WAIT_NS
+        second = first + edge + settle
+        fall = second + edge + settle
+        stop = fall + edge + EVALUATION_WAIT_NS
+    else:
+        first = START_NS
+        second = fall = first + edge + settle
+        stop = second + edge + settle
 
     lines = [header(f"{spec.name} {arc.related} to {arc.pin}, slew {slew} ns, load {load} pF, {corner.name}",
                     corner, netlist)]
     lines += supplies(corner)
     for pin in spec.inputs:
         if pin == arc.related:
-            points = [0, 0, first, 0, first + edge, vdd, second, vdd, second + edge, 0]
-            pwl = " ".join(f"{value:.6g}n" if index % 2 == 0 else f"{value:.6g}" for index, value in enumerate(points))
-            lines.append(f"V{node(pin)} {node(pin)} 0 PWL({pwl})")
+            points = [(0, 0), (first, 0), (first + edge, vdd), (fall, vdd), (fall + edge, 0)]
+        elif data and pin == spec.clock.pin:
+            points = [(0, 0), (evaluate, 0), (evaluate + edge, vdd), (second, vdd), (second + edge, 0)]
         else:
             lines.append(f"V{node(pin)} {node(pin)} 0 {vdd * side[pin]:g}")
+            continue
+        lines.append(f"V{node(pin)} {node(pin)} 0 {pwl(points)}")
     lines.append(instance(spec))
     lines.append(f"Cload {node(arc.pin)} 0 {load:g}p")
     lines.append(f".tran {step(spec, edge, load):.4g}n {stop:.6g}n 0 {step(spec, edge, load):.4g}n")
@@ -61,24 +91,31 @@ def arc_deck(spec, arc, side, corner, netlist, slew, load):
     related, out = node(arc.related), node(arc.pin)
     middle = TRIP_MIDDLE * vdd
     low, high = TRIP_LOW * vdd, TRIP_HIGH * vdd
-    lines += [
-        f".meas tran delay_first trig v({related}) val={middle:g} rise=1 targ v({out}) val={middle:g} {outward}=1",
-        f".meas tran delay_second trig v({related}) val={middle:g} fall=1 targ v({out}) val={middle:g} {backward}=1",
-    ]
-    for which, sense in (("first", outward), ("second", backward)):
+    answered = [("first", "rise", outward)]
+    if not data:
+        answered.append(("second", "fall", opposite(outward)))
+    measures = []
+    for which, cause, sense in answered:
+        if sense not in arc.edges:
+            continue
         start, end = (low, high) if sense == "rise" else (high, low)
-        lines.append(f".meas tran slew_{which} trig v({out}) val={start:g} {sense}=1 targ v({out}) val={end:g} {sense}=1")
+        lines += [
+            f".meas tran delay_{which} trig v({related}) val={middle:g} {cause}=1 targ v({out}) val={middle:g} {sense}=1",
+            f".meas tran slew_{which} trig v({out}) val={start:g} {sense}=1 targ v({out}) val={end:g} {sense}=1",
+        ]
+        measures += [f"delay_{which}", f"slew_{which}"]
     lines += [
         f".meas tran supply_first integ i(vvdd) from={first:.6g}n to={second:.6g}n",
         f".meas tran supply_second integ i(vvdd) from={second:.6g}n to={stop:.6g}n",
         f".meas tran input_first integ i(v{related}) from={first:.6g}n to={second:.6g}n",
-        f".meas tran input_second integ i(v{related}) from={second:.6g}n to={stop:.6g}n",
+        f".meas tran input_second integ i(v{related}) from={fall:.6g}n to={stop:.6g}n",
         ".end",
         "",
     ]
-    measures = ["delay_first", "delay_second", "slew_first", "slew_second",
-                "supply_first", "supply_second", "input_first", "input_second"]
-    timing = {"first": first, "second": second, "stop": stop, "outward": outward}
+    measures += ["supply_first", "supply_second", "input_first", "input_second"]
+    edges = [(which, sense) for which, _, sense in answered if sense in arc.edges]
+    timing = {"windows": {"first": (first, second), "second": (second, stop)}, "edges": edges,
+              "settled": {"first": {**side, arc.related: 1}, "second": {**side, arc.related: 0}}}
     return "\n".join(lines), measures, timing
 
 
@@ -132,22 +169,21 @@ def characterise(spec, corner, netlist, runner, reference=REFERENCE):
         results = runner.run(jobs)
 
         shape = [[0.0] * len(spec.loads) for _ in spec.slews]
-        tables = {kind: [row[:] for row in shape] for kind in
-                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
-        settled = {"first": key({**side, arc.related: 1}), "second": key({**side, arc.related: 0})}
+        kinds = [f"{kind}_{sense}" if kind == "cell" else f"{sense}_{kind}"
+                 for sense in arc.edges for kind in ("cell", "transition", "power")]
+        tables = {kind: [row[:] for row in shape] for kind in kinds}
         for (i, j), values, timing in zip(points, results, timings):
             load = spec.loads[j]
-            for which in ("first", "second"):
-                sense = timing["outward"] if which == "first" else ("fall" if timing["outward"] == "rise" else "rise")
+            for which, sense in timing["edges"]:
                 delay, slew = values[f"delay_{which}"], values[f"slew_{which}"]
                 if delay <= 0 or slew <= 0:
                     raise CharError(f"{spec.name} {arc.related} to {arc.pin} at {corner.name}: "
                                     f"non-positive {sense} delay or slew at slew {spec.slews[i]}, load {load}")
                 tables[f"cell_{sense}"][i][j] = delay * 1e9
                 tables[f"{sense}_transition"][i][j] = slew * 1e9
-                window = (timing["second"] - timing["first"]) if which == "first" else (timing["stop"] - timing["second"])
-                leak_pw = by_state[settled[which]]
-                energy = -values[f"supply_{which}"] * vdd - leak_pw * 1e-12 * window * 1e-9
+                start, end = timing["windows"][which]
+                leak_pw = by_state[key(timing["settled"][which])]
+                energy = -values[f"supply_{which}"] * vdd - leak_pw * 1e-12 * (end - start) * 1e-9
                 if sense == "rise":
                     energy -= load * 1e-12 * vdd * vdd
                 tables[f"{sense}_power"][i][j] = energy * 1e12
@@ -159,7 +195,7 @@ def characterise(spec, corner, netlist, runner, reference=REFERENCE):
         caps["rise"].append(rise_cap)
         caps["fall"].append(fall_cap)
         arcs.append({"related": arc.related, "pin": arc.pin, "sense": arc.sense, "when": when(side),
-                     "side": side, **tables})
+                     "side": side, "edges": list(arc.edges), **tables})
 
     capacitance = {pin: {"rise": max(v["rise"]), "fall": max(v["fall"])} for pin, v in pins.items()}
     return {"cell": spec.name, "corner": corner.name, "vdd": vdd, "temp": corner.temp, "process": corner.process,

@@ -72,11 +72,20 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def parse(text, names, run="run"):
-    """Measured values by name; a missing or failed measure stops with the run's name."""
-    if re.search(r"^\s*Error\b|fatal error|simulation\(s\) aborted|Timestep too small", text, re.M | re.I):
-        line = next(row for row in text.splitlines() if re.search(r"error|aborted|too small", row, re.I))
-        raise CharError(f"{run}: ngspice stopped: {line.strip()}")
+def parse(text, names, run="run", optional=()):
+    """Measured values by name; a missing or failed measure stops with the run's name.
+
+    A measure named in optional may fail, as a search expects of its failing points,
+    and reads as None.
+    """
+    expected = {name.lower() for name in optional}
+    for row in text.splitlines():
+        if not re.search(r"^\s*Error\b|fatal error|simulation\(s\) aborted|Timestep too small", row, re.I):
+            continue
+        failed = re.match(r"^\s*Error: measure\s+(\S+)\s", row, re.I)
+        if failed and failed.group(1).lower() in expected:
+            continue
+        raise CharError(f"{run}: ngspice stopped: {row.strip()}")
     # ngspice skips an element line it cannot read and goes on, so any warning voids the run.
     warning = re.search(r"^\s*Warning\b.*$", text, re.M | re.I)
     if warning:
@@ -86,12 +95,12 @@ def parse(text, names, run="run"):
         found = re.match(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s|$)", row)
         if found:
             values[found.group(1).lower()] = float(found.group(2))
-    missing = [name for name in names if name.lower() not in values]
+    missing = [name for name in names if name.lower() not in values and name.lower() not in expected]
     if missing:
         failed = [row.strip() for row in text.splitlines() if "failed" in row.lower()]
         detail = f" ({failed[0]})" if failed else ""
         raise CharError(f"{run}: no value for {', '.join(missing)}{detail}")
-    return {name: values[name.lower()] for name in names}
+    return {name: values.get(name.lower()) for name in names}
 
 
 def transient(deck):
@@ -116,7 +125,7 @@ class Runner:
             self.folders.put(path)
 
     def _run(self, job):
-        name, deck, measures = job
+        name, deck, measures, *optional = job
         folder = self.folders.get()
         try:
             (folder / "deck.sp").write_text(deck)
@@ -133,13 +142,13 @@ class Runner:
                     self.cpu_s += usage.ru_utime + usage.ru_stime
             if process.returncode != 0:
                 raise CharError(f"{name}: ngspice exited with {process.returncode}")
-            return parse(log.read_text(), measures, name)
+            return parse(log.read_text(), measures, name, *optional)
         finally:
             self.folders.put(folder)
 
     def run(self, jobs):
-        """jobs: (name, deck, measure names); returns the measured values in order."""
+        """jobs: (name, deck, measure names[, names that may fail]); returns the measured values in order."""
         jobs = list(jobs)
-        self.count += sum(1 for _, deck, _ in jobs if transient(deck))
+        self.count += sum(1 for job in jobs if transient(job[1]))
         with ThreadPoolExecutor(self.workers) as pool:
             return list(pool.map(self._run, jobs))
