@@ -38,5 +38,6 @@ A cell is a folder `cells/CELL/` with its definition, generator and hand-written
 | `cells/CELL/` | definition (`CELL.toml`: class, ports in schematic order, functions, characterisation settings), generator, schematic, LEF, Verilog, notes |
 | `lib/` | Liberty at the three corners |
 | `signoff/` | signoff configuration, the locked limits and the pending list |
-| `tests/` | pytest cases, their inputs in `tests/cases/`, fault patches in `tests/faults/` |
+| `benches/` | ngspice decks that signoff runs at every corner, each printing the figures that the spec rows bind |
+| `tests/` | pytest cases, their inputs in `tests/cases/`, files copied from elsewhere in `tests/fixtures/`, fault patches in `tests/faults/` |
 | `doc/` | design review table |
