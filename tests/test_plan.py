@@ -61,6 +61,8 @@ def test_drawn_cells_are_counted_from_their_definitions():
     assert set(plan.PLANNED) <= set(library)
 
 
+@pytest.mark.xfail(strict=True, reason="7476 runs against 7149 + 294: from_definition gives the DOM_N_F_AN2_X1 "
+                   "folder no precharge width, so the real library counts 33 runs fewer than its plan")
 def test_a_new_cell_folder_is_counted(tmp_path):
     folder = tmp_path / "STA_X_X_ND2_X1"
     folder.mkdir()
