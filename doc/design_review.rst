@@ -26,8 +26,8 @@ First review
      - Without the inner precharge device the dynamic node drooped only 0.9% to 7.3%, so the 10% droop row could not fail.
      - high
      - A binding row on the inner node, ``nand.x_precharge_pct`` at least 90.
-     - The nand bench and the fault ``inner_precharge_deleted``.
-     - not built yet
+     - The nand bench and the fault ``inner_precharge_deleted``. On the schematic at all three corners the figure reads 99.94% to 99.98% with PX and -35.0% to -9.0% without it.
+     - schematic only, until the cell is drawn and the fault patch covers its generator
    * - 3
      - signoff probes inner nets of a layout fault only where they are labelled, so ``yb`` and ``x`` could not be read in a fault copy.
      - high
@@ -38,8 +38,8 @@ First review
      - With A at the output the manual's pattern never shares charge at 5.5 ns.
      - high
      - NB at the dynamic node and NA below it in every NAND.
-     - The nand bench on the extracted cell.
-     - not built yet
+     - The nand bench, whose stimulus ``tests/test_nand_bench.py`` holds to the manual, section 1, Table 5, with A low, B high and CLK high at 5.5 ns. Without PX the schematic's ``yb`` droops by 0.6% to 2.2% in that window.
+     - schematic only, until the cell is drawn
    * - 5
      - The two-equation estimate gave C_X between 0.03 and 0.37 of a direct measurement.
      - high
