@@ -5,6 +5,7 @@ $(error cells/*/ could not be read)
 endif
 CHARACTERISED := $(shell PYTHONPATH=$(CURDIR) python3 -m jedom.definition characterised)
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+NEIGHBOURS := sg13g2_inv_2 sg13g2_and2_1
 
 PYTHON := .venv/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
@@ -68,7 +69,7 @@ neighbours: build/extracted/STA_X_X_IN1_X2.spice build/extracted/sg13g2_inv_2.sp
 	$(RUN) -m jedom.char.neighbour STA_X_X_IN1_X2 sg13g2_inv_2
 
 # TESTS AND SIGN-OFF
-test: all
+test: all $(NEIGHBOURS:%=build/extracted/%.spice)
 	$(RUN) -m pytest -q tests
 	signoff run signoff/jedom.toml
 	@echo "signoff/pending:"

@@ -103,9 +103,9 @@ The second review read the plan and the specification and simulated nothing. Non
      - not built yet
    * - 3
      - The block parks CLK low, so DCLK is high and every domino cell rests in evaluation, while leakage is measured only with the cell's clock low.
-     - Domino cells are characterised with their clock pin low and high over every legal input state. ``leak_AN2`` takes the worst, and Liberty carries both sets.
-     - ``todo:cell:DOM_N_F_AN2_X1``
-     - not built yet
+     - Domino cells are characterised with their clock pin low and high over every legal input state. ``leak_AN2`` takes the worst, and Liberty carries both sets. ``jedom/char/leakage.py`` reaches each state by an operating point from the end of a transient, for the characteriser and the ``leakage`` bench, and ``tests/test_leakage.py`` compares one evaluated state with a 2 ms parked transient.
+     - ``jedom:spec:leak_AN2``
+     - built, run on the schematic until the layout lands
    * - 4
      - A small noise pulse gives a small droop that recovers within 5 ns even with a keeper six times too weak, and at sf a fixed pulse may not droop the node at all.
      - At each corner and input, the hold bench searches the pulse amplitude that droops ``yb`` by 20% of VDD with Y still low, and fails where that droop is not reached.

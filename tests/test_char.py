@@ -160,6 +160,25 @@ def test_each_worker_has_its_own_single_thread_setup(tmp_path):
         assert "set num_threads=1" in path.read_text().splitlines()
 
 
+def test_worker_setup_sources_the_kit_setup(tmp_path):
+    Runner(tmp_path, workers=1)
+    kit_setup = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    assert (tmp_path / "worker0" / ".spiceinit").read_text().splitlines() == [f"source {kit_setup}", "set num_threads=1"]
+
+
+def test_missing_kit_setup_fails(tmp_path, monkeypatch):
+    (tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    with pytest.raises(CharError, match=r"ngspice/\.spiceinit is missing"):
+        Runner(tmp_path / "runs", workers=1)
+
+
+def test_runner_loads_the_kit_models_whatever_kit_the_environment_names(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    [values] = Runner(tmp_path, workers=1).run([("device", kit_deck("device"), ["drain"])])
+    assert values["drain"] < 0
+
+
 # SECOND SIMULATION
 
 def kit_deck(name):

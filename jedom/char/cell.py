@@ -28,6 +28,7 @@ class CellSpec:
     slews: list
     loads: list
     footprint: str = ""
+    precharge: str = ""
     settle_ns_per_pf: float = 40.0
     drive_kohm: float = 1.5
 
@@ -84,6 +85,7 @@ def load(name, folder=None):
         slews=_ascending(name, index.get("slew_ns"), "slew") if arcs else [],
         loads=_ascending(name, index.get("load_pf"), "load") if arcs else [],
         footprint=definition.footprint,
+        precharge=data.get("precharge", ""),
         settle_ns_per_pf=float(data.get("settle_ns_per_pf", 40.0)),
         drive_kohm=float(data.get("drive_kohm", 1.5)),
     )

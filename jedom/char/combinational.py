@@ -1,4 +1,5 @@
 from jedom.char import cell as cells
+from jedom.char import leakage as leakages
 from jedom.char.spice import TRIP_HIGH, TRIP_LOW, TRIP_MIDDLE, CharError, header
 
 START_NS = 0.2
@@ -82,20 +83,6 @@ def arc_deck(spec, arc, side, corner, netlist, slew, load):
     return "\n".join(lines), measures, timing
 
 
-def leakage_deck(spec, corner, netlist, state):
-    lines = [header(f"{spec.name} leakage, {state}, {corner.name}", corner, netlist)]
-    lines += supplies(corner)
-    for pin in spec.inputs:
-        lines.append(f"V{node(pin)} {node(pin)} 0 {corner.vdd * state[pin]:g}")
-    lines.append(instance(spec))
-    lines += [".control", "op"]
-    lines.append(f"let supply_power = -i(vvdd) * {corner.vdd:g}")
-    inputs = " + ".join(f"(-i(v{node(pin)}) * {corner.vdd * state[pin]:g})" for pin in spec.inputs) or "0"
-    lines.append(f"let input_power = {inputs}")
-    lines += ["print supply_power", "print input_power", ".endc", ".end", ""]
-    return "\n".join(lines), ["supply_power", "input_power"]
-
-
 def key(state):
     return tuple(sorted(state.items()))
 
@@ -109,14 +96,8 @@ def characterise(spec, corner, netlist, runner, reference=REFERENCE):
     vdd = corner.vdd
 
     # LEAKAGE
-    states = list(spec.states())
-    jobs = [(f"{spec.name}.{corner.name}.leak{index}", *leakage_deck(spec, corner, netlist, state))
-            for index, state in enumerate(states)]
-    leakage = []
-    for state, values in zip(states, runner.run(jobs)):
-        supply, driven = values["supply_power"] * 1e12, values["input_power"] * 1e12
-        leakage.append({"when": when(state), "state": state, "supply_pw": supply, "input_pw": driven,
-                        "power_pw": supply + driven})
+    leakage = leakages.measure(spec, netlist, vdd, lambda title: header(f"{title}, {corner.name}", corner, netlist),
+                               runner, f"{spec.name}.{corner.name}")
     by_state = {key(item["state"]): item["supply_pw"] for item in leakage}
 
     # ARCS

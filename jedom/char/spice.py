@@ -10,8 +10,8 @@ from queue import Queue
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "jedom.limits.toml"
+KIT = "ihp-sg13g2"
 MODELS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # Trip points as shares of VDD: delays at the middle, slews from low to high
@@ -47,7 +47,7 @@ def kit():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise CharError("PDK_ROOT is not set")
-    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    path = Path(root) / KIT / "libs.tech" / "ngspice"
     if not path.is_dir():
         raise CharError(f"{path} is missing")
     return path
@@ -66,10 +66,10 @@ def header(title, corner, netlist):
 
 
 def spiceinit():
-    osdi = kit() / "osdi"
-    lines = ["set num_threads=1"]
-    lines += [f"osdi '{osdi / name}'" for name in OSDI]
-    return "\n".join(lines) + "\n"
+    setup = kit() / ".spiceinit"
+    if not setup.is_file():
+        raise CharError(f"{setup} is missing")
+    return f"source {setup}\nset num_threads=1\n"
 
 
 def parse(text, names, run="run"):
@@ -120,7 +120,8 @@ class Runner:
         folder = self.folders.get()
         try:
             (folder / "deck.sp").write_text(deck)
-            environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+            # The kit's setup names its model folders through PDK, which may name another kit here.
+            environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder), PDK=KIT)
             log = self.folder / "logs" / f"{name}.log"
             log.parent.mkdir(exist_ok=True)
             with open(log, "w") as output:

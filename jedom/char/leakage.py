@@ -1,0 +1,316 @@
+import argparse
+import itertools
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from jedom import definition as definitions
+from jedom.cdl import CdlError, subcircuit
+from jedom.char import cell as cells
+from jedom.char.cell import CellSpec
+from jedom.char.spice import CharError, Runner
+from jedom.definition import DefinitionError
+
+KIT_CDL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+
+# The clock sits at its precharge level, then moves to evaluation where a state asks for it.
+# Inputs hold their levels from the start, as a legal domino input does.
+PRECHARGE_NS = 2.0
+EDGE_NS = 0.05
+EVALUATE_NS = 2.0
+STEP_NS = 0.01
+
+# An operating point can settle where the cell never goes, such as a dynamic node low with
+# its tree off. An output further than this share of VDD from its function's level stops the run.
+OUTPUT_MARGIN = 0.1
+
+
+@dataclass(frozen=True)
+class State:
+    levels: dict
+    clock: str = ""
+    precharge_level: int = 0
+
+    @property
+    def when(self):
+        return "&".join(pin if value else f"!{pin}" for pin, value in self.levels.items())
+
+    @property
+    def evaluates(self):
+        return bool(self.clock) and self.levels[self.clock] != self.precharge_level
+
+
+# STATES
+
+def clock_of(spec):
+    """The clock pin and its precharge level from a precharge key such as "!CLK"."""
+    if not spec.precharge:
+        return "", 0
+    found = isinstance(spec.precharge, str) and re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", spec.precharge)
+    if not found:
+        raise CharError(f"{spec.name}: precharge {spec.precharge!r} is not a single clock pin or its negation")
+    pin = found.group(2)
+    if pin not in spec.inputs:
+        raise CharError(f"{spec.name}: precharge names {pin}, which is not an input")
+    return pin, 0 if found.group(1) else 1
+
+
+def states(spec):
+    """Every input combination; a precharged cell takes the others with the clock at each level, precharge first."""
+    clock, precharge_level = clock_of(spec)
+    if not clock:
+        return [State(dict(zip(spec.inputs, values))) for values in itertools.product((0, 1), repeat=len(spec.inputs))]
+    others = [pin for pin in spec.inputs if pin != clock]
+    found = []
+    for level in (precharge_level, 1 - precharge_level):
+        for values in itertools.product((0, 1), repeat=len(others)):
+            chosen = {**dict(zip(others, values)), clock: level}
+            found.append(State({pin: chosen[pin] for pin in spec.inputs}, clock, precharge_level))
+    return found
+
+
+# NETLIST
+
+def nets(netlist, name):
+    """Ports and inner nets of a flat subcircuit; an element it cannot read stops with its line."""
+    try:
+        ports, body = subcircuit(netlist, name)
+    except CdlError as error:
+        raise CharError(f"{name}: no netlist: {error}") from None
+    known = {port.lower() for port in ports}
+    inner = []
+    for row in body:
+        words = row.split()
+        if not words or words[0].startswith(("*", ".", "$")):
+            continue
+        letter = words[0][0].upper()
+        if letter == "X":
+            terminals = list(itertools.takewhile(lambda word: "=" not in word, words[1:]))[:-1]
+        elif letter == "M":
+            terminals = words[1:5]
+        elif letter in "CRLD":
+            terminals = words[1:3]
+        else:
+            raise CharError(f"{name}: netlist line not read: {row.strip()}")
+        if not terminals:
+            raise CharError(f"{name}: netlist line not read: {row.strip()}")
+        for net in terminals:
+            if net.lower() not in known and net != "0":
+                known.add(net.lower())
+                inner.append(net)
+    return ports, inner
+
+
+def undriven(spec, ports):
+    """Ports that no source drives; a port of the cell missing from its netlist stops the run."""
+    missing = [pin for pin in spec.ports + list(cells.SUPPLIES) if pin not in ports]
+    if missing:
+        raise CharError(f"{spec.name}: netlist has no port {missing[0]}")
+    driven = set(spec.inputs) | set(cells.SUPPLIES)
+    return [port for port in ports if port not in driven]
+
+
+# DECKS
+# Each state has its own copy of the cell, supplies and drivers in one deck, so a cell
+# costs one transient and one operating point at each corner whatever its state count.
+
+def net(index, port):
+    return f"s{index}_{port.lower()}"
+
+
+def nodes(index, outer, inner):
+    """Every node of one copy that no source drives, as ngspice names it."""
+    return [f"v({net(index, port)})" for port in outer] + [f"v(xs{index}.{name.lower()})" for name in inner]
+
+
+def copy(spec, index, state, vdd, ports, stepped):
+    lines = [f"Vs{index}_vdd {net(index, 'VDD')} 0 {vdd:g}", f"Vs{index}_vss {net(index, 'VSS')} 0 0"]
+    for pin in spec.inputs:
+        level = vdd * state.levels[pin]
+        if stepped and pin == state.clock and state.evaluates:
+            start = vdd * state.precharge_level
+            lines.append(f"Vs{index}_{pin.lower()} {net(index, pin)} 0 PWL(0 {start:g} {PRECHARGE_NS:g}n {start:g} "
+                         f"{PRECHARGE_NS + EDGE_NS:g}n {level:g})")
+        else:
+            lines.append(f"Vs{index}_{pin.lower()} {net(index, pin)} 0 {level:g}")
+    lines.append(f"Xs{index} {' '.join(net(index, port) for port in ports)} {spec.name}")
+    return lines
+
+
+def transient_deck(spec, found, vdd, head, ports, outer, inner):
+    """Precharge, then evaluate where a state asks for it; measures every node at the end."""
+    stop = PRECHARGE_NS + (EDGE_NS + EVALUATE_NS if any(state.evaluates for state in found) else 0)
+    lines = [head(f"{spec.name} leakage, transient to every state")]
+    measures = []
+    for index, state in enumerate(found):
+        lines += copy(spec, index, state, vdd, ports, stepped=True)
+        for number, node in enumerate(nodes(index, outer, inner)):
+            measures.append(f"s{index}_node{number}")
+            lines.append(f".meas tran {measures[-1]} find {node} at={stop:g}n")
+    lines.append(f".tran {STEP_NS:g}n {stop:g}n 0 {STEP_NS:g}n")
+    lines += [".end", ""]
+    return "\n".join(lines), measures
+
+
+def operating_deck(spec, found, vdd, head, ports, outer, inner, ends):
+    """Operating point with every node started from the transient's end."""
+    lines = [head(f"{spec.name} leakage, operating point of every state")]
+    settings, prints = [], []
+    for index, state in enumerate(found):
+        lines += copy(spec, index, state, vdd, ports, stepped=False)
+        settings += [f"{node}={ends[f's{index}_node{number}']:.6g}"
+                     for number, node in enumerate(nodes(index, outer, inner))]
+        inputs = " + ".join(f"(-i(vs{index}_{pin.lower()}) * {vdd:g})" for pin in spec.inputs if state.levels[pin])
+        prints += [(f"s{index}_supply", f"-i(vs{index}_vdd) * {vdd:g}"), (f"s{index}_input", inputs or "0")]
+        prints += [(f"s{index}_output{number}", f"v({net(index, pin)})") for number, pin in enumerate(spec.outputs)]
+    if settings:
+        lines.append(".nodeset " + " ".join(settings))
+    lines += [".control", "op"]
+    lines += [f"let {name} = {expression}" for name, expression in prints]
+    lines += [f"print {name}" for name, _ in prints]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), [name for name, _ in prints]
+
+
+# RUNS
+
+def measure(spec, netlist, vdd, head, runner, label):
+    """Leakage of every state: supply and input-driver power in pW, by an operating point from the transient's end."""
+    ports, inner = nets(netlist, spec.name)
+    outer = undriven(spec, ports)
+    found = states(spec)
+    [ends] = runner.run([(f"{label}.leakage.tran", *transient_deck(spec, found, vdd, head, ports, outer, inner))])
+    [values] = runner.run([(f"{label}.leakage.op", *operating_deck(spec, found, vdd, head, ports, outer, inner, ends))])
+
+    results = []
+    for index, state in enumerate(found):
+        for number, pin in enumerate(spec.outputs):
+            if pin not in spec.functions:
+                continue
+            level = values[f"s{index}_output{number}"]
+            expected = vdd * cells.evaluate(spec.functions[pin], state.levels)
+            if abs(level - expected) > OUTPUT_MARGIN * vdd:
+                raise CharError(f"{spec.name}: state {state.when} settles with {pin} at {level:.3g} V "
+                                f"where its function gives {expected:g} V")
+        supply, driven = values[f"s{index}_supply"] * 1e12, values[f"s{index}_input"] * 1e12
+        results.append({"when": state.when, "state": state.levels, "supply_pw": supply, "input_pw": driven,
+                        "power_pw": supply + driven})
+    return results
+
+
+def worst(name, expected, powers):
+    """The leakiest state as (when, pW); each expected state must have a positive power."""
+    missing = [when for when in expected if when not in powers]
+    if missing:
+        raise CharError(f"{name}: no leakage for state {missing[0]}")
+    for when in expected:
+        if not powers[when] > 0:
+            raise CharError(f"{name}: leakage of state {when} is {powers[when]:g} pW, not positive")
+    chosen = max(expected, key=lambda when: powers[when])
+    return chosen, powers[chosen]
+
+
+def ratio(ours, kit):
+    """Our worst state over the kit's, each given as (when, pW)."""
+    if not kit[1] > 0:
+        raise CharError(f"kit leakage of {kit[1]:g} pW gives no ratio")
+    return ours[1] / kit[1]
+
+
+# THE LEAKAGE BENCH
+
+def cell_spec(name, folder=None):
+    """Our cell's signal ports, functions and precharge key from its definition, which may have no timing index yet."""
+    try:
+        definition = definitions.load(name, folder)
+    except DefinitionError as error:
+        raise CharError(str(error)) from None
+    signals = definition.signals
+    return CellSpec(name=name, ports=[port.name for port in signals],
+                    directions={port.name: port.direction for port in signals}, functions=definition.functions,
+                    arcs=[], slews=[], loads=[], precharge=definition.data.get("precharge", ""))
+
+
+def kit_spec(name, root):
+    """A kit cell's signal ports and directions from the kit's CDL."""
+    try:
+        ports, directions = definitions.pininfo(Path(root) / KIT_CDL, name)
+    except DefinitionError as error:
+        raise CharError(str(error)) from None
+    signals = [port for port in ports if port not in cells.SUPPLIES]
+    return CellSpec(name=name, ports=signals, directions={port: directions[port] for port in signals},
+                    functions={}, arcs=[], slews=[], loads=[])
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise CharError(f"{name} is not set")
+    return value
+
+
+def figure(name, value):
+    """A figure line as signoff reads it; six digits keep a ratio just past 1.0 from printing as 1."""
+    return f"{name} = {value:.6g}"
+
+
+def bench(pairs, printer=print):
+    """Our worst state over the kit neighbour's for each pair, at signoff's corner and on its netlists."""
+    header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise CharError(f"{path} is missing")
+    try:
+        vdd = float(environment("SIGNOFF_VDD"))
+    except ValueError:
+        raise CharError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number") from None
+    corner = environment("SIGNOFF_CORNER")
+    root = environment("PDK_ROOT")
+
+    # every netlist before any run
+    specs = [(cell_spec(ours), kit_spec(kit, root)) for ours, kit in pairs]
+    for spec in itertools.chain.from_iterable(specs):
+        nets(netlist, spec.name)
+
+    def head(title):
+        return f"* {title}, {corner}\n.include {header}\n.include {netlist}\n"
+
+    runner = Runner(Path(environment("SIGNOFF_DIR")) / "leakage")
+    ratios = {}
+    for ours, kit in specs:
+        picked = []
+        for spec in (ours, kit):
+            results = measure(spec, netlist, vdd, head, runner, f"{spec.name}.{corner}")
+            for item in results:
+                printer(f"{spec.name} state {item['when']}: {item['power_pw']:.6g} pW")
+            powers = {item["when"]: item["power_pw"] for item in results}
+            picked.append(worst(spec.name, [state.when for state in states(spec)], powers))
+        printer(f"{ours.name} worst state {picked[0][0]}, {kit.name} worst state {picked[1][0]}")
+        printer(figure(f"{ours.name}_worst_pw", picked[0][1]))
+        printer(figure(f"{kit.name}_worst_pw", picked[1][1]))
+        ratios[ours.name] = ratio(*picked)
+        printer(figure(f"{ours.name}_ratio", ratios[ours.name]))
+    return ratios
+
+
+def pair(text):
+    ours, _, kit = text.partition("=")
+    if not ours or not kit:
+        raise argparse.ArgumentTypeError(f"{text!r} is not OURS=KIT")
+    return ours, kit
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jedom.char.leakage")
+    parser.add_argument("pairs", nargs="+", type=pair, metavar="OURS=KIT")
+    args = parser.parse_args(argv)
+    bench(args.pairs)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except CharError as error:
+        sys.exit(f"leakage stopped: {error}")

@@ -1,0 +1,4 @@
+* typ_1p20V_25C
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.temp 25
+.param vdd=1.2

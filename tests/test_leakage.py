@@ -1,0 +1,264 @@
+import dataclasses
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from jedom.char import leakage
+from jedom.char.spice import CharError, Runner, corners, header, parse
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+EXTRACTED = ROOT / "build" / "extracted"
+DOMINO = "DOM_N_F_AN2_X1"
+INVERTER = "STA_X_X_IN1_X2"
+TYPICAL = corners()[0]
+
+DOMINO_STATES = ["!A&!B&!CLK", "!A&B&!CLK", "A&!B&!CLK", "A&B&!CLK",
+                 "!A&!B&CLK", "!A&B&CLK", "A&!B&CLK", "A&B&CLK"]
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+class Canned:
+    """Runs that answer with stored ngspice logs, read as the runner reads them."""
+
+    def __init__(self, *logs):
+        self.logs = list(logs)
+
+    def run(self, jobs):
+        return [parse(case(self.logs.pop(0)), measures, name) for name, _, measures in jobs]
+
+
+def canned_head(title):
+    return f"* {title}\n"
+
+
+# STATES
+
+def test_inverter_has_two_states():
+    assert [state.when for state in leakage.states(leakage.cell_spec(INVERTER))] == ["!A", "A"]
+
+
+def test_domino_has_every_input_state_at_both_clock_levels():
+    found = leakage.states(leakage.cell_spec(DOMINO))
+    assert [state.when for state in found] == DOMINO_STATES
+    assert [state.evaluates for state in found] == [False] * 4 + [True] * 4
+
+
+def test_clock_that_precharges_high_takes_its_high_states_first():
+    spec = dataclasses.replace(leakage.cell_spec(DOMINO), precharge="CLK")
+    found = leakage.states(spec)
+    assert [state.levels["CLK"] for state in found] == [1] * 4 + [0] * 4
+    assert not found[0].evaluates and found[4].evaluates
+
+
+@pytest.mark.parametrize("precharge, message", [
+    ("!CLK|A", r"precharge '!CLK\|A' is not a single clock pin"),
+    ("!CK", "precharge names CK, which is not an input"),
+    ("!Y", "precharge names Y, which is not an input"),
+])
+def test_unusable_precharge_key_fails(precharge, message):
+    spec = dataclasses.replace(leakage.cell_spec(DOMINO), precharge=precharge)
+    with pytest.raises(CharError, match=message):
+        leakage.states(spec)
+
+
+# NETLIST
+
+def test_inner_nets_come_from_the_netlist():
+    ports, inner = leakage.nets(CASES / "leakage_extracted.spice", "leakage_nand2")
+    assert ports == ["A", "B", "Y", "VDD", "VSS"]
+    assert inner == ["mid"]
+
+
+def test_inner_nets_of_the_domino_schematic():
+    _, inner = leakage.nets(ROOT / "cells" / DOMINO / f"{DOMINO}.cdl", DOMINO)
+    assert inner == ["yb", "x", "z"]
+
+
+def test_netlist_line_that_cannot_be_read_fails():
+    with pytest.raises(CharError, match="leakage_unread: netlist line not read: Vprobe Y sense 0"):
+        leakage.nets(CASES / "leakage_unread.spice", "leakage_unread")
+
+
+def test_netlist_without_a_port_of_the_cell_fails():
+    ports, _ = leakage.nets(CASES / "leakage_inverter_only.spice", INVERTER)
+    spec = dataclasses.replace(leakage.cell_spec(INVERTER), ports=["A", "Z"])
+    with pytest.raises(CharError, match=f"{INVERTER}: netlist has no port Z"):
+        leakage.undriven(spec, ports)
+
+
+# WORST STATE AND RATIO
+
+@pytest.mark.parametrize("powers, expected", [
+    ({"!A": 80.0, "A": 106.0}, ("A", 106.0)),
+    ({"!A": 106.0, "A": 80.0}, ("!A", 106.0)),
+])
+def test_worst_state_is_the_leakiest_in_either_order(powers, expected):
+    assert leakage.worst(INVERTER, ["!A", "A"], powers) == expected
+
+
+def test_missing_state_fails_with_its_name():
+    with pytest.raises(CharError, match=f"{INVERTER}: no leakage for state A$"):
+        leakage.worst(INVERTER, ["!A", "A"], {"!A": 80.0})
+
+
+@pytest.mark.parametrize("power", [0.0, -12.0])
+def test_state_without_positive_leakage_fails(power):
+    with pytest.raises(CharError, match="leakage of state !A is .* pW, not positive"):
+        leakage.worst(INVERTER, ["!A", "A"], {"!A": power, "A": 80.0})
+
+
+def printed(line):
+    found = re.fullmatch(r"(\w+) = (\S+)", line)
+    assert found, line
+    return float(found.group(2))
+
+
+def test_ratio_just_past_one_prints_above_one():
+    value = leakage.ratio(("A", 100.05), ("A", 100.0))
+    assert printed(leakage.figure("STA_X_X_IN1_X2_ratio", value)) > 1.0
+
+
+def test_ratio_just_under_one_prints_below_one():
+    value = leakage.ratio(("A", 99.95), ("A", 100.0))
+    assert printed(leakage.figure("STA_X_X_IN1_X2_ratio", value)) < 1.0
+
+
+def test_ratio_over_a_kit_cell_without_leakage_fails():
+    with pytest.raises(CharError, match="gives no ratio"):
+        leakage.ratio(("A", 100.0), ("A", 0.0))
+
+
+# RUNS READ BACK
+
+def test_canned_runs_give_supply_and_driver_power():
+    runner = Canned("leakage_transient.log", "leakage_operating.log")
+    found = leakage.measure(leakage.cell_spec(INVERTER), CASES / "leakage_inverter_only.spice", 1.2,
+                            canned_head, runner, "canned")
+    assert [item["when"] for item in found] == ["!A", "A"]
+    assert found[1]["power_pw"] == pytest.approx(57.02768 + 49.57075)
+
+
+def test_garbled_ngspice_value_fails():
+    runner = Canned("leakage_transient.log", "leakage_garbled.log")
+    with pytest.raises(CharError, match="canned.leakage.op: no value for s1_supply"):
+        leakage.measure(leakage.cell_spec(INVERTER), CASES / "leakage_inverter_only.spice", 1.2,
+                        canned_head, runner, "canned")
+
+
+def test_state_settled_against_its_function_fails():
+    runner = Canned("leakage_transient.log", "leakage_wrong_output.log")
+    with pytest.raises(CharError, match="state !A settles with Y at 0.103 V where its function gives 1.2 V"):
+        leakage.measure(leakage.cell_spec(INVERTER), CASES / "leakage_inverter_only.spice", 1.2,
+                        canned_head, runner, "canned")
+
+
+# THE BENCH'S INPUTS
+
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch):
+    """The environment that signoff gives a command bench, with a header of our own."""
+    head = tmp_path / "header.spice"
+    head.write_text(case("leakage_header.spice").replace("$PDK_ROOT", os.environ["PDK_ROOT"]))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(head))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "leakage_inverter_only.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", TYPICAL.name)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def test_missing_kit_netlist_fails_before_any_run(signoff_run):
+    with pytest.raises(CharError, match="sg13g2_inv_2: no netlist: .*no subcircuit sg13g2_inv_2"):
+        leakage.bench([(INVERTER, "sg13g2_inv_2")])
+    assert not (signoff_run / "leakage").exists()
+
+
+def test_bench_outside_signoff_fails(signoff_run, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(CharError, match="SIGNOFF_NETLIST is not set"):
+        leakage.bench([(INVERTER, "sg13g2_inv_2")])
+
+
+def test_garbled_supply_voltage_fails(signoff_run, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2V")
+    with pytest.raises(CharError, match="SIGNOFF_VDD is '1.2V', not a number"):
+        leakage.bench([(INVERTER, "sg13g2_inv_2")])
+
+
+def test_kit_cell_not_in_the_kit_fails():
+    with pytest.raises(CharError, match="no subcircuit sg13g2_nokit_1"):
+        leakage.kit_spec("sg13g2_nokit_1", os.environ["PDK_ROOT"])
+
+
+def test_kit_cell_ports_come_from_the_kit():
+    spec = leakage.kit_spec("sg13g2_and2_1", os.environ["PDK_ROOT"])
+    assert spec.inputs == ["A", "B"] and spec.outputs == ["X"]
+
+
+# SIMULATED
+
+def netlist_of(name, folder):
+    """The extracted netlist where it exists, else the schematic with its devices as subcircuit calls."""
+    extracted = EXTRACTED / f"{name}.spice"
+    if extracted.is_file():
+        return extracted
+    scratch = folder / f"{name}.spice"
+    text = (ROOT / "cells" / name / f"{name}.cdl").read_text()
+    scratch.write_text(re.sub(r"^M", "XM", text, flags=re.M))
+    return scratch
+
+
+@pytest.fixture(scope="module")
+def domino(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("domino")
+    netlist = netlist_of(DOMINO, folder)
+    runner = Runner(folder / "runs", workers=1)
+    found = leakage.measure(leakage.cell_spec(DOMINO), netlist, TYPICAL.vdd,
+                            lambda title: header(title, TYPICAL, netlist), runner, DOMINO)
+    return netlist, runner, {item["when"]: item for item in found}
+
+
+def test_domino_measures_eight_states_in_one_transient(domino):
+    _, runner, found = domino
+    assert list(found) == DOMINO_STATES
+    assert runner.count == 1
+
+
+def test_domino_counts_its_clock_driver_in_evaluation(domino):
+    _, _, found = domino
+    assert found["!A&!B&CLK"]["input_pw"] > 0
+    assert found["!A&!B&!CLK"]["input_pw"] == 0
+
+
+def test_evaluation_with_the_tree_off_matches_a_long_parked_transient(domino, tmp_path):
+    netlist, _, found = domino
+    deck = case("leakage_long.sp").replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    deck = deck.replace(f".include build/extracted/{DOMINO}.spice", f".include {netlist}")
+    [values] = Runner(tmp_path, workers=1).run([("long", deck, ["supply", "clock", "x_end"])])
+    parked = -(values["supply"] + values["clock"]) * TYPICAL.vdd * 1e12
+
+    # Two nanoseconds into evaluation x is still near 1.44 V and current flows back into VDD, so only the long run compares.
+    assert values["x_end"] < TYPICAL.vdd
+    assert found["!A&!B&CLK"]["power_pw"] == pytest.approx(parked, rel=0.05)
+
+
+def test_bench_prints_the_inverter_ratio(signoff_run, monkeypatch):
+    cells = [EXTRACTED / f"{name}.spice" for name in (INVERTER, "sg13g2_inv_2")]
+    combined = signoff_run / "cells.spice"
+    combined.write_text("".join(path.read_text() for path in cells))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(combined))
+    lines = []
+    ratios = leakage.bench([(INVERTER, "sg13g2_inv_2")], lines.append)
+
+    figures = {line.split(" = ")[0]: printed(line) for line in lines if " = " in line}
+    assert set(figures) == {f"{INVERTER}_worst_pw", "sg13g2_inv_2_worst_pw", f"{INVERTER}_ratio"}
+    assert figures[f"{INVERTER}_ratio"] == pytest.approx(ratios[INVERTER], rel=1e-5)
+    assert figures[f"{INVERTER}_ratio"] == pytest.approx(
+        figures[f"{INVERTER}_worst_pw"] / figures["sg13g2_inv_2_worst_pw"], rel=1e-5)
+    assert any(re.fullmatch(rf"{INVERTER} worst state !?A, sg13g2_inv_2 worst state !?A", line) for line in lines)

@@ -7,7 +7,7 @@ jedom is a cell library for IHP SG13G2 with keeper-protected domino logic and fu
 On a fresh machine, from the repository root:
 
     make          # Python environment, GDS, LEF, extraction, characterisation, Liberty, Verilog
-    make test     # pytest, then signoff run on every configuration, then the pending list
+    make test     # kit neighbours' netlists, pytest, then signoff run on every configuration, then the pending list
 
 `make views` copies the rebuilt LEF, Verilog and Liberty over the committed ones after a change that moves them. `make neighbours` runs the inverter and `sg13g2_inv_2` through the same characterisation for comparison.
 
@@ -34,7 +34,7 @@ A cell is a folder `cells/CELL/` with its definition, generator and hand-written
 |---|---|
 | `tech/` | rule table, layer map, row template, site LEF |
 | `jedom/` | rule loader, template checks, drawing code, LEF, Liberty and Verilog writers |
-| `jedom/char/` | characterisation, the run plan and kit-neighbour comparison |
+| `jedom/char/` | characterisation, the run plan, kit-neighbour comparison and the `leakage` bench |
 | `cells/CELL/` | definition (`CELL.toml`: class, ports in schematic order, functions, characterisation settings), generator, schematic, LEF, Verilog, notes |
 | `lib/` | Liberty at the three corners |
 | `signoff/` | signoff configuration, the locked limits and the pending list |

@@ -28,4 +28,4 @@ The price is input capacitance and area. The pin loads its driver 1.4 times as m
 | leakage, A = 0 | 102.0 pW | 75.0 pW |
 | leakage, A = 1 | 106.6 pW | 157.0 pW |
 
-Our worst state is 0.68 of the kit's. The binding ratio, `leakage.STA_X_X_IN1_X2_ratio`, comes from the leakage bench, which is not written yet.
+Our worst state is 0.68 of the kit's. The leakage bench gives the binding ratio, `leakage.STA_X_X_IN1_X2_ratio`, on the same netlists and by the same operating points. It measured 0.679, with A = 1 the worst state of both cells.
