@@ -7,9 +7,8 @@ from pathlib import Path
 from jedom.char import cell as cells
 from jedom.char import combinational
 from jedom.char.cell import Arc, CellSpec
+from jedom.char.leakage import KIT_CDL
 from jedom.char.spice import CharError, Runner, corners
-
-KIT_CDL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 
 
 def kit_spec(name, ours, root):
