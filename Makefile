@@ -5,7 +5,8 @@ $(error cells/*/ could not be read)
 endif
 CHARACTERISED := $(shell PYTHONPATH=$(CURDIR) python3 -m jedom.definition characterised)
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
-NEIGHBOURS := sg13g2_inv_2 sg13g2_and2_1
+PAIRS := STA_X_X_IN1_X2=sg13g2_inv_2 DOM_N_F_AN2_X1=sg13g2_and2_1
+NEIGHBOURS := $(foreach pair,$(PAIRS),$(word 2,$(subst =, ,$(pair))))
 
 PYTHON := .venv/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
@@ -65,8 +66,8 @@ views: all
 build/extracted/sg13g2_%.spice:
 	signoff extract signoff/jedom.toml sg13g2_$*
 
-neighbours: build/extracted/STA_X_X_IN1_X2.spice build/extracted/sg13g2_inv_2.spice
-	$(RUN) -m jedom.char.neighbour STA_X_X_IN1_X2 sg13g2_inv_2
+neighbours: $(foreach pair,$(PAIRS),$(foreach cell,$(subst =, ,$(pair)),build/extracted/$(cell).spice))
+	for pair in $(PAIRS); do $(RUN) -m jedom.char.neighbour $${pair%=*} $${pair#*=} || exit 1; done
 
 # TESTS AND SIGN-OFF
 test: all $(NEIGHBOURS:%=build/extracted/%.spice)

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan has had two reviews. This table keeps each finding with the case that showed it, its fix, and the test or run that now covers it. A row whose part is not built yet says so, and its case stands in ``signoff/pending`` until the part lands.
+The plan has had four reviews. These tables keep each finding, numbered as the review numbers it, with the case that showed it, its fix, and the test or run that now covers it. A row whose part is not built yet says so, and its case stands in ``signoff/pending`` until the part lands.
 
 First review
 ------------
@@ -26,20 +26,20 @@ First review
      - Without the inner precharge device the dynamic node drooped only 0.9% to 7.3%, so the 10% droop row could not fail.
      - high
      - A binding row on the inner node, ``nand.x_precharge_pct`` at least 90.
-     - The nand bench and the fault ``inner_precharge_deleted``. On the schematic at all three corners the figure reads 99.94% to 99.98% with PX and -35.0% to -9.0% without it.
-     - schematic only, until the cell is drawn and the fault patch covers its generator
+     - The nand bench on the extracted cell and the fault ``inner_precharge_deleted``, whose patch removes PX from the schematic and the generator. In ``signoff run signoff/jedom.toml`` the row reads 99.97% to 99.99% at all 18 points, and the fault is caught at -34.7% to -8.4%.
+     - covered
    * - 3
      - signoff probes inner nets of a layout fault only where they are labelled, so ``yb`` and ``x`` could not be read in a fault copy.
      - high
      - Every domino and study cell labels its dynamic and inner nodes with Metal1 text, not LEF pins.
-     - ``Cell.inner_label`` in the drawing code; the label test comes with the first domino cell.
-     - not built yet
+     - ``Cell.inner_label`` in the drawing code, and ``tests/test_layout.py`` (``yb`` and ``x`` of every cell with named nodes are Metal1 text on Metal1, and not pins). The fault copy of ``inner_precharge_deleted`` is probed through these labels.
+     - covered
    * - 4
      - With A at the output the manual's pattern never shares charge at 5.5 ns.
      - high
      - NB at the dynamic node and NA below it in every NAND.
-     - The nand bench, whose stimulus ``tests/test_nand_bench.py`` holds to the manual, section 1, Table 5, with A low, B high and CLK high at 5.5 ns. Without PX the schematic's ``yb`` droops by 0.6% to 2.2% in that window.
-     - schematic only, until the cell is drawn
+     - The generator and schematic put NB at ``yb``. The nand bench's stimulus is held by ``tests/test_nand_bench.py`` to the manual, section 1, Table 5, with A low, B high and CLK high at 5.5 ns. Without PX, the extracted cell's ``yb`` droops by 0.96% to 1.50% in that window (``signoff sim signoff/jedom.toml nand`` in a copy with the fault's patch), so the pattern does share charge there.
+     - covered
    * - 5
      - The two-equation estimate gave C_X between 0.03 and 0.37 of a direct measurement.
      - high
@@ -74,13 +74,13 @@ First review
      - The leakage ratio was 0/0 for cells without devices.
      - low
      - No ratio for the tap and fill cells, and no logic check where there is no output.
-     - The tap cell has no leakage row, and signoff's logic check reports it as having no output.
+     - The tap cell has no leakage row and no place in the ``leakage`` bench, whose pairs name only cells with devices, and signoff's logic check reports it as having no output. The bench forms ``leakage.STA_X_X_IN1_X2_ratio`` (0.679) and ``leakage.DOM_N_F_AN2_X1_ratio`` (0.860) in ``signoff run signoff/jedom.toml``.
      - covered for the tap; fill cells not built yet
 
 Second review
 -------------
 
-The second review read the plan and the specification and simulated nothing. None of its parts is built yet, so no case could be run. Each case holds for the plan as written. The rule that answers it is given here, and its row in ``signoff/pending`` stays until the part and its check land.
+The second review read the plan and the specification and simulated nothing. Each case held for the plan as written, and the rule that answers it is given here. A row's pending entry stays in ``signoff/pending`` until the part and its check land.
 
 .. list-table::
    :header-rows: 1
@@ -88,31 +88,92 @@ The second review read the plan and the specification and simulated nothing. Non
 
    * - #
      - case
-     - rule for the part
+     - rule for the part, and what covers it
      - pending row
      - status
-   * - 1
+   * - 11
      - NP stages have bare dynamic nodes. Parked with CLK low, DCLK is high and every NP stage evaluates indefinitely, with only off currents holding its node, and no row tests it.
      - Every N and P dynamic node gets a keeper of its polarity with its feedback inverter. Each NP cell gets hold and restore rows at the skewed corner that is worst for each polarity.
      - ``todo:cell:DYN_NP_U_AN4_X1`` and the other DYN cells
      - not built yet
-   * - 2
+   * - 12
      - A setup or hold search that passes on the final value alone settles beside the metastable point, where CLK to Q is well beyond its table.
      - A search point passes only if the output is correct and CLK to Q lies within 10% of its delay with relaxed data, at the same slews and load.
      - ``todo:cell:STA_X_X_DFR_X1``
      - not built yet
-   * - 3
+   * - 13
      - The block parks CLK low, so DCLK is high and every domino cell rests in evaluation, while leakage is measured only with the cell's clock low.
-     - Domino cells are characterised with their clock pin low and high over every legal input state. ``leak_AN2`` takes the worst, and Liberty carries both sets. ``jedom/char/leakage.py`` reaches each state by an operating point from the end of a transient, for the characteriser and the ``leakage`` bench, and ``tests/test_leakage.py`` compares one evaluated state with a 2 ms parked transient.
-     - ``jedom:spec:leak_AN2``
-     - built, run on the schematic until the layout lands
-   * - 4
+     - Domino cells are characterised with their clock pin low and high over every legal input state, and Liberty carries both sets with ``when``. ``jedom/char/leakage.py`` reaches each state by an operating point from the end of a transient, for the characteriser and the ``leakage`` bench, and ``tests/test_leakage.py`` compares one evaluated state with a 2 ms parked transient. In ``signoff run signoff/jedom.toml`` the worst state of DOM_N_F_AN2_X1 is an evaluated one, CLK high with A = 1 and B = 0, at 140.9 pW, and ``leak_AN2`` reads 0.860.
+     - none
+     - covered
+   * - 14
      - A small noise pulse gives a small droop that recovers within 5 ns even with a keeper six times too weak, and at sf a fixed pulse may not droop the node at all.
      - At each corner and input, the hold bench searches the pulse amplitude that droops ``yb`` by 20% of VDD with Y still low, and fails where that droop is not reached.
      - ``jedom:spec:hold_restore``
      - not built yet
-   * - 5
+   * - 15
      - Liberty gives domino cells no minimum precharge time, so a short clock-low phase leaves the dynamic node partly charged and STA reports nothing.
-     - Each domino clock pin gets the minimum CLK low width that fully precharges ``yb`` and ``x`` at every corner as ``min_pulse_width_low`` (high for CLKB), checked in the block's STA.
-     - ``todo:cell:DOM_N_F_AN2_X1``
+     - ``min_pulse_width_low`` on CLK at every corner, searched to 2 ps by ``jedom/char/domino.py`` (0.498, 0.796 and 0.348 ns at the typical, slow and fast corners in ``make``). signoff notes the width as not simulated, so ``tests/test_domino.py`` runs a second deck at the typical corner: the cell works at the Liberty value and is disturbed 30% short of it. The block's own check of the width comes with the block.
+     - ``todo:block:precharge_width``
+     - covered for the cell; the block's check is not built yet
+
+Review of the second-review fixes
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 20 10
+
+   * - #
+     - case
+     - rule for the part, and what covers it
+     - pending row
+     - status
+   * - 16
+     - OpenSTA checks pulse width only where a clock network ends, so it never checks the precharge width at a domino clock pin.
+     - The block's own timing script forms the low phase at every domino clock pin from OpenSTA's arrivals and compares it with the Liberty value, with a planted short phase that must fail.
+     - ``todo:block:precharge_width``
+     - not built yet
+   * - 17
+     - The data check on monotonic inputs was timed against the wrong DCLK edges.
+     - Replaced by the fix of finding 19.
+     - none
+     - replaced
+   * - 18
+     - A reset with the clock parked left domino outputs stale.
+     - RN stays low through at least one full CLK high phase, written in the cell's notes and checked by the ``reset`` bench.
+     - ``jedom:spec:reset_errors``
+     - rule written; the bench is not built yet
+
+Review of the newest fixes
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 20 10
+
+   * - #
+     - case
+     - rule for the part, and what covers it
+     - pending row
+     - status
+   * - 19
+     - OpenSTA 3.1.0 times ``non_seq`` groups half a period off on a pin clocked through an inverter, and its edge choice for ``set_data_check`` is not stable.
+     - The input rule stays out of Liberty and the SDC. Its setup is characterised at every corner and kept in the cell's definition for the block's timing script, which checks the rule from OpenSTA's arrivals.
+     - ``todo:block:sta``
+     - setup characterised; the block's check is not built yet
+   * - 20
+     - A hold of the input rule cannot be disturbed 30% short, because a fall after yb has discharged moves nothing.
+     - The hold is the rule value, 0 ns after the CLK fall, kept in the cell's definition and checked by edge and sense in ``tests/test_domino.py``: at the typical corner a fall 50 ps after the CLK fall gives a correct next evaluation, and one 100 ps before it leaves Y high where the function gives 0. The setup keeps the 30% test, in the same file.
+     - none
+     - covered
+   * - 21
+     - Long-channel NMOS feedback devices leak four to ten times more.
+     - Longer channels only on PMOS feedback devices, and NMOS feedback made weak by two minimum devices in series.
+     - ``todo:cell:STA_X_X_DFR_X1``
+     - not built yet
+   * - 22
+     - The precharge-width script checked the wrong phase at CLKB pins.
+     - The phase follows the attribute that the pin carries, with a planted short high phase that must fail.
+     - ``todo:block:precharge_width``
      - not built yet

@@ -24,8 +24,12 @@ def delays(library, name):
             if not related:
                 raise LibertyError(f"{name}: a timing group of {output} has no related_pin")
             operator = OPERATORS.get(liberty.text(timing, "timing_sense"), "=>")
-            rise, fall = (liberty.read_table(timing, kind)[2][0][0] for kind in ("cell_rise", "cell_fall"))
-            paths.append(f"    ({related} {operator} {output}) = ({rise:.4f}, {fall:.4f});")
+            kinds = [kind for kind in ("cell_rise", "cell_fall") if timing.get_groups(kind)]
+            if not kinds:
+                raise LibertyError(f"{name}: the timing group from {related} to {output} has no delay table")
+            values = ", ".join(f"{liberty.read_table(timing, kind)[2][0][0]:.4f}" for kind in kinds)
+            # An arc with one output edge, such as a domino data input, gives its delay to every edge.
+            paths.append(f"    ({related} {operator} {output}) = ({values});")
     return paths
 
 

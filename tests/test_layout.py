@@ -149,3 +149,17 @@ def test_metal1_near_a_side_fails(inside, past):
     cell.metal1(past[0], 1.5, past[1], 1.7)
     with pytest.raises(LayoutError, match="closer than 0.09"):
         cell.check_sides()
+
+
+# INNER NODES OF DYNAMIC CELLS
+
+@pytest.mark.parametrize("name", [name for name in GENERATORS if definitions.load(name).data.get("nodes")])
+def test_inner_nodes_carry_metal1_labels_that_are_not_pins(name):
+    cell = generator(name).build()
+    metal = shapes(cell, "Metal1")
+    for node in definitions.load(name).data["nodes"].values():
+        [label] = [label for label in cell.cell.labels if label.text == node]
+        assert (label.layer, label.texttype) == LAYERS["Metal1.text"], node
+        assert any(polygon.contain(label.origin) for polygon in metal), node
+        assert not any(polygon.contain(label.origin) for polygon in shapes(cell, "Metal1.pin")), node
+        assert node not in cell.pins

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from jedom.char import cell as cells
 from jedom.char import leakage
 from jedom.char.spice import CharError, Runner, corners, header, parse
 
@@ -40,31 +41,30 @@ def canned_head(title):
 # STATES
 
 def test_inverter_has_two_states():
-    assert [state.when for state in leakage.states(leakage.cell_spec(INVERTER))] == ["!A", "A"]
+    assert [state.when for state in leakage.states(cells.load(INVERTER))] == ["!A", "A"]
 
 
 def test_domino_has_every_input_state_at_both_clock_levels():
-    found = leakage.states(leakage.cell_spec(DOMINO))
+    found = leakage.states(cells.load(DOMINO))
     assert [state.when for state in found] == DOMINO_STATES
     assert [state.evaluates for state in found] == [False] * 4 + [True] * 4
 
 
 def test_clock_that_precharges_high_takes_its_high_states_first():
-    spec = dataclasses.replace(leakage.cell_spec(DOMINO), precharge="CLK")
+    spec = dataclasses.replace(cells.load(DOMINO), clock=cells.Clock("CLK", 1))
     found = leakage.states(spec)
     assert [state.levels["CLK"] for state in found] == [1] * 4 + [0] * 4
     assert not found[0].evaluates and found[4].evaluates
 
 
 @pytest.mark.parametrize("precharge, message", [
-    ("!CLK|A", r"precharge '!CLK\|A' is not a single clock pin"),
-    ("!CK", "precharge names CK, which is not an input"),
-    ("!Y", "precharge names Y, which is not an input"),
+    ("!CLK|A", r"precharge '!CLK\|A' is not an input pin or its negation"),
+    ("!CK", "precharge '!CK' is not an input pin or its negation"),
+    ("!Y", "precharge '!Y' is not an input pin or its negation"),
 ])
 def test_unusable_precharge_key_fails(precharge, message):
-    spec = dataclasses.replace(leakage.cell_spec(DOMINO), precharge=precharge)
     with pytest.raises(CharError, match=message):
-        leakage.states(spec)
+        cells.clock_of(DOMINO, precharge, {"A": "input", "B": "input", "CLK": "input", "Y": "output"})
 
 
 # NETLIST
@@ -87,7 +87,7 @@ def test_netlist_line_that_cannot_be_read_fails():
 
 def test_netlist_without_a_port_of_the_cell_fails():
     ports, _ = leakage.nets(CASES / "leakage_inverter_only.spice", INVERTER)
-    spec = dataclasses.replace(leakage.cell_spec(INVERTER), ports=["A", "Z"])
+    spec = dataclasses.replace(cells.load(INVERTER), ports=["A", "Z"])
     with pytest.raises(CharError, match=f"{INVERTER}: netlist has no port Z"):
         leakage.undriven(spec, ports)
 
@@ -138,7 +138,7 @@ def test_ratio_over_a_kit_cell_without_leakage_fails():
 
 def test_canned_runs_give_supply_and_driver_power():
     runner = Canned("leakage_transient.log", "leakage_operating.log")
-    found = leakage.measure(leakage.cell_spec(INVERTER), CASES / "leakage_inverter_only.spice", 1.2,
+    found = leakage.measure(cells.load(INVERTER), CASES / "leakage_inverter_only.spice", 1.2,
                             canned_head, runner, "canned")
     assert [item["when"] for item in found] == ["!A", "A"]
     assert found[1]["power_pw"] == pytest.approx(57.02768 + 49.57075)
@@ -147,14 +147,14 @@ def test_canned_runs_give_supply_and_driver_power():
 def test_garbled_ngspice_value_fails():
     runner = Canned("leakage_transient.log", "leakage_garbled.log")
     with pytest.raises(CharError, match="canned.leakage.op: no value for s1_supply"):
-        leakage.measure(leakage.cell_spec(INVERTER), CASES / "leakage_inverter_only.spice", 1.2,
+        leakage.measure(cells.load(INVERTER), CASES / "leakage_inverter_only.spice", 1.2,
                         canned_head, runner, "canned")
 
 
 def test_state_settled_against_its_function_fails():
     runner = Canned("leakage_transient.log", "leakage_wrong_output.log")
     with pytest.raises(CharError, match="state !A settles with Y at 0.103 V where its function gives 1.2 V"):
-        leakage.measure(leakage.cell_spec(INVERTER), CASES / "leakage_inverter_only.spice", 1.2,
+        leakage.measure(cells.load(INVERTER), CASES / "leakage_inverter_only.spice", 1.2,
                         canned_head, runner, "canned")
 
 
@@ -219,7 +219,7 @@ def domino(tmp_path_factory):
     folder = tmp_path_factory.mktemp("domino")
     netlist = netlist_of(DOMINO, folder)
     runner = Runner(folder / "runs", workers=1)
-    found = leakage.measure(leakage.cell_spec(DOMINO), netlist, TYPICAL.vdd,
+    found = leakage.measure(cells.load(DOMINO), netlist, TYPICAL.vdd,
                             lambda title: header(title, TYPICAL, netlist), runner, DOMINO)
     return netlist, runner, {item["when"]: item for item in found}
 

@@ -56,8 +56,9 @@ def test_non_positive_bracket_fails(bracket):
 
 def test_drawn_cells_are_counted_from_their_definitions():
     library = plan.library()
-    assert library["STA_X_X_IN1_X2"] == Plan(arcs=1)
+    assert library["STA_X_X_IN1_X2"] == Plan(arcs=1, leakage=1)
     assert library["PHY_X_X_TAP_X1"] == Plan()
+    assert library["DOM_N_F_AN2_X1"] == Plan(arcs=3, widths=1, rules=1, leakage=1)
     assert set(plan.PLANNED) <= set(library)
 
 
@@ -66,5 +67,10 @@ def test_a_new_cell_folder_is_counted(tmp_path):
     folder.mkdir()
     (folder / "STA_X_X_ND2_X1.toml").write_text((CASES / "char_nand2" / "char_nand2.toml").read_text())
     library = plan.library(tmp_path)
-    assert library["STA_X_X_ND2_X1"] == Plan(arcs=2)
-    assert plan.library_runs(library) == plan.library_runs() + 3 * 2 * plan.TABLE
+    assert library["STA_X_X_ND2_X1"] == Plan(arcs=2, leakage=1)
+    assert plan.library_runs(library) == plan.library_runs() + 3 * (2 * plan.TABLE + 1)
+
+
+def test_domino_runs_by_hand():
+    # three 7 by 7 tables, an 11-step width search, two 11-step setup searches and one leakage transient
+    assert plan.cell_runs(Plan(arcs=3, widths=1, rules=1, leakage=1)) == 3 * 49 + 11 + 2 * 11 + 1

@@ -83,9 +83,12 @@ def test_verilog_delay_is_the_first_typical_table_entry(name, typical):
         output = pin.args[0]
         for timing in pin.get_groups("timing"):
             related = liberty.text(timing, "related_pin")
-            found = re.search(rf"\(\s*{related}\s*[-+]?=>\s*{output}\s*\)\s*=\s*\(([^,]+),([^)]+)\)", model)
+            found = re.search(rf"\(\s*{related}\s*[-+]?=>\s*{output}\s*\)\s*=\s*\(([^)]+)\)", model)
             assert found, f"no specify path from {related} to {output}"
-            assert float(found.group(1)) == pytest.approx(liberty.read_table(timing, "cell_rise")[2][0][0], abs=0.00005)
-            assert float(found.group(2)) == pytest.approx(liberty.read_table(timing, "cell_fall")[2][0][0], abs=0.00005)
+            kinds = [kind for kind in ("cell_rise", "cell_fall") if timing.get_groups(kind)]
+            delays = [float(value) for value in found.group(1).split(",")]
+            assert len(delays) == len(kinds)
+            for delay, kind in zip(delays, kinds):
+                assert delay == pytest.approx(liberty.read_table(timing, kind)[2][0][0], abs=0.00005), kind
             paths += 1
     assert paths

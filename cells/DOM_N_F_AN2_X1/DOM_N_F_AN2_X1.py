@@ -30,7 +30,6 @@ def build(rules=None, template=None):
     rules = cell.rules
     cell.frame()
     edge = rules["Cnt.a"] / 2 + rules["Cnt.c"]
-    strip_gap = 2 * edge + rules["Act.b"]
     wire = rules["M1.a"] / 2
     pad = rules["Cnt.a"] / 2 + rules["Cnt.d"]
 

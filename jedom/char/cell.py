@@ -38,7 +38,6 @@ class CellSpec:
     slews: list
     loads: list
     footprint: str = ""
-    precharge: str = ""
     settle_ns_per_pf: float = 40.0
     drive_kohm: float = 1.5
     clock: Clock = None
@@ -80,7 +79,7 @@ def load(name, folder=None):
     data = definition.data
     directions = {port.name: port.direction for port in definition.signals}
 
-    clock = _clock(name, data.get("precharge"), directions)
+    clock = clock_of(name, data.get("precharge"), directions)
     arcs = []
     for entry in data.get("arc", []):
         arc = Arc(entry.get("related"), entry.get("pin"), entry.get("sense"), tuple(entry.get("edges", EDGES)))
@@ -114,7 +113,6 @@ def load(name, folder=None):
         slews=_ascending(name, index.get("slew_ns"), "slew") if arcs else [],
         loads=_ascending(name, index.get("load_pf"), "load") if arcs else [],
         footprint=definition.footprint,
-        precharge=data.get("precharge", ""),
         settle_ns_per_pf=float(data.get("settle_ns_per_pf", 40.0)),
         drive_kohm=float(data.get("drive_kohm", 1.5)),
         clock=clock,
@@ -124,7 +122,7 @@ def load(name, folder=None):
     )
 
 
-def _clock(name, precharge, directions):
+def clock_of(name, precharge, directions):
     """The clock of precharge = "!CLK" (precharging low) or "CLK" (precharging high)."""
     if precharge is None:
         return None
@@ -138,7 +136,9 @@ def _clock(name, precharge, directions):
 
 def evaluate(function, state):
     """Boolean value of a Liberty function for a state of 0 and 1."""
-    expression = function.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+    # Liberty also writes AND as * and OR as +
+    expression = function.replace("*", "&").replace("+", "|")
+    expression = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
     expression = re.sub(r"\b([A-Za-z_]\w*)\b", lambda m: m.group(1) if m.group(1) in ("not", "and", "or") else f"_{m.group(1)}", expression)
     names = {f"_{pin}": bool(value) for pin, value in state.items()}
     try:

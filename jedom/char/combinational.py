@@ -43,6 +43,12 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time:.6g}n {volts:.6g}" for time, volts in kept) + ")"
 
 
+def drivers(spec, waveforms, levels):
+    """A source on every input: a PWL where a waveform is given, else a constant level in volts."""
+    return [f"V{node(pin)} {node(pin)} 0 {pwl(waveforms[pin]) if pin in waveforms else f'{levels[pin]:g}'}"
+            for pin in spec.inputs]
+
+
 def opposite(edge):
     return "fall" if edge == "rise" else "rise"
 
@@ -76,15 +82,10 @@ def arc_deck(spec, arc, side, corner, netlist, slew, load):
     lines = [header(f"{spec.name} {arc.related} to {arc.pin}, slew {slew} ns, load {load} pF, {corner.name}",
                     corner, netlist)]
     lines += supplies(corner)
-    for pin in spec.inputs:
-        if pin == arc.related:
-            points = [(0, 0), (first, 0), (first + edge, vdd), (fall, vdd), (fall + edge, 0)]
-        elif data and pin == spec.clock.pin:
-            points = [(0, 0), (evaluate, 0), (evaluate + edge, vdd), (second, vdd), (second + edge, 0)]
-        else:
-            lines.append(f"V{node(pin)} {node(pin)} 0 {vdd * side[pin]:g}")
-            continue
-        lines.append(f"V{node(pin)} {node(pin)} 0 {pwl(points)}")
+    waveforms = {arc.related: [(0, 0), (first, 0), (first + edge, vdd), (fall, vdd), (fall + edge, 0)]}
+    if data:
+        waveforms[spec.clock.pin] = [(0, 0), (evaluate, 0), (evaluate + edge, vdd), (second, vdd), (second + edge, 0)]
+    lines += drivers(spec, waveforms, {pin: vdd * level for pin, level in side.items()})
     lines.append(instance(spec))
     lines.append(f"Cload {node(arc.pin)} 0 {load:g}p")
     lines.append(f".tran {step(spec, edge, load):.4g}n {stop:.6g}n 0 {step(spec, edge, load):.4g}n")

@@ -1,8 +1,7 @@
 from concurrent.futures import ThreadPoolExecutor
 
-from jedom.char import cell as cells
 from jedom.char import plan
-from jedom.char.combinational import REFERENCE, instance, node, pwl, ramp, step, supplies
+from jedom.char.combinational import REFERENCE, drivers, instance, node, pwl, ramp, step, supplies
 from jedom.char.spice import TRIP_MIDDLE, CharError, header
 
 # Shares of VDD and of the relaxed delay within which an output counts as correct
@@ -27,13 +26,13 @@ def conditions(spec):
 
 
 def setup_conditions(spec):
-    """Clock slew, data slew and load of the setup search.
+    """Clock slew, data slews and load of the setup searches.
 
-    A sharp clock starts the evaluation soonest and a slow data edge leaves its input
-    partly high longest, and the lightest load shows an output glitch most, so the
-    setup holds over the whole range of the tables.
+    A sharp clock starts the evaluation soonest and the lightest load shows an output
+    glitch most. A slow data edge leaves its input partly high longest, but a sharp
+    one can need the longer setup, so both ends of the slew range are searched.
     """
-    return spec.slews[0], spec.slews[-1], spec.loads[0]
+    return spec.slews[0], (spec.slews[0], spec.slews[-1]), spec.loads[0]
 
 
 def probe(spec, kind, suffix=""):
@@ -108,11 +107,11 @@ def width_passes(values, vdd):
 
 # INPUT RULE SETUP
 
-def setup_deck(spec, corner, netlist, setup):
+def setup_deck(spec, corner, netlist, setup, data_slew):
     """An evaluation with every data input high, a long precharge, and the first data
     input falling with its 50% point the given time before the clock's next 50% rise."""
     vdd = corner.vdd
-    clock_slew, data_slew, load = setup_conditions(spec)
+    clock_slew, _, load = setup_conditions(spec)
     clock_edge, data_edge = ramp(clock_slew), ramp(data_slew)
     clock, falling = spec.clock.pin, data_pins(spec)[0]
     rise = 0.2
@@ -123,16 +122,10 @@ def setup_deck(spec, corner, netlist, setup):
 
     lines = [header(f"{spec.name} {falling} falls {setup:.4g} ns before {clock} rises, {corner.name}", corner, netlist)]
     lines += supplies(corner)
-    for pin in spec.inputs:
-        if pin == clock:
-            points = [(0, 0), (rise, 0), (rise + clock_edge, vdd), (fall, vdd), (fall + clock_edge, 0),
-                      (again, 0), (again + clock_edge, vdd)]
-        elif pin == falling:
-            points = [(0, vdd), (drop, vdd), (drop + data_edge, 0)]
-        else:
-            lines.append(f"V{node(pin)} {node(pin)} 0 {vdd:g}")
-            continue
-        lines.append(f"V{node(pin)} {node(pin)} 0 {pwl(points)}")
+    waveforms = {clock: [(0, 0), (rise, 0), (rise + clock_edge, vdd), (fall, vdd), (fall + clock_edge, 0),
+                         (again, 0), (again + clock_edge, vdd)],
+                 falling: [(0, vdd), (drop, vdd), (drop + data_edge, 0)]}
+    lines += drivers(spec, waveforms, {pin: vdd for pin in spec.inputs})
     lines.append(instance(spec))
     lines.append(f"Cload {node(spec.outputs[0])} 0 {load:g}p")
     time_step = step(spec, min(clock_edge, data_edge), load)
@@ -179,17 +172,17 @@ def precharge_width(spec, corner, netlist, runner):
     return bisect(passes, edge, edge + plan.WIDTH_BRACKET_PS / 1000, what=f"{spec.name} precharge width at {corner.name}")
 
 
-def input_setup(spec, corner, netlist, runner):
+def input_setup(spec, corner, netlist, runner, data_slew):
     count = [0]
 
     def passes(setup):
         count[0] += 1
-        deck, measures = setup_deck(spec, corner, netlist, setup)
-        (values,) = runner.run([(f"{spec.name}.{corner.name}.setup{count[0]}", deck, measures)])
+        deck, measures = setup_deck(spec, corner, netlist, setup, data_slew)
+        (values,) = runner.run([(f"{spec.name}.{corner.name}.setup{data_slew:g}.{count[0]}", deck, measures)])
         return setup_passes(values, corner.vdd)
 
     half = plan.SETUP_BRACKET_PS / 2000
-    return bisect(passes, -half, half, what=f"{spec.name} input setup at {corner.name}")
+    return bisect(passes, -half, half, what=f"{spec.name} input setup with {data_slew} ns data slew at {corner.name}")
 
 
 def characterise(spec, corner, netlist, runner):
@@ -199,12 +192,15 @@ def characterise(spec, corner, netlist, runner):
     for pin, level in spec.widths:
         if pin != spec.clock.pin or level != ("low" if spec.clock.precharge == 0 else "high"):
             raise CharError(f"{spec.name}: only the precharge phase of {spec.clock.pin} is characterised, not {pin} {level}")
-    with ThreadPoolExecutor(2) as pool:
+    data_slews = setup_conditions(spec)[1] if spec.input_rule else ()
+    with ThreadPoolExecutor(len(spec.widths) + len(data_slews)) as pool:
         widths = [pool.submit(precharge_width, spec, corner, netlist, runner) for _ in spec.widths]
-        setup = pool.submit(input_setup, spec, corner, netlist, runner) if spec.input_rule else None
+        setups = [pool.submit(input_setup, spec, corner, netlist, runner, slew) for slew in data_slews]
         result = {"widths": [{"pin": pin, "level": level, "ns": future.result()}
                              for (pin, level), future in zip(spec.widths, widths)]}
-        if setup:
-            result["input_rule"] = {"pins": data_pins(spec), "setup_ns": setup.result(),
+        if setups:
+            found = {slew: future.result() for slew, future in zip(data_slews, setups)}
+            result["input_rule"] = {"pins": data_pins(spec), "setup_ns": max(found.values()),
+                                    "setup_by_data_slew_ns": {f"{slew:g}": value for slew, value in found.items()},
                                     "hold_ns": float(spec.input_rule.get("hold_ns", 0.0))}
     return result

@@ -1,7 +1,6 @@
 import argparse
 import itertools
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -44,24 +43,11 @@ class State:
 
 # STATES
 
-def clock_of(spec):
-    """The clock pin and its precharge level from a precharge key such as "!CLK"."""
-    if not spec.precharge:
-        return "", 0
-    found = isinstance(spec.precharge, str) and re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", spec.precharge)
-    if not found:
-        raise CharError(f"{spec.name}: precharge {spec.precharge!r} is not a single clock pin or its negation")
-    pin = found.group(2)
-    if pin not in spec.inputs:
-        raise CharError(f"{spec.name}: precharge names {pin}, which is not an input")
-    return pin, 0 if found.group(1) else 1
-
-
 def states(spec):
     """Every input combination; a precharged cell takes the others with the clock at each level, precharge first."""
-    clock, precharge_level = clock_of(spec)
-    if not clock:
+    if spec.clock is None:
         return [State(dict(zip(spec.inputs, values))) for values in itertools.product((0, 1), repeat=len(spec.inputs))]
+    clock, precharge_level = spec.clock.pin, spec.clock.precharge
     others = [pin for pin in spec.inputs if pin != clock]
     found = []
     for level in (precharge_level, 1 - precharge_level):
@@ -221,18 +207,6 @@ def ratio(ours, kit):
 
 # THE LEAKAGE BENCH
 
-def cell_spec(name, folder=None):
-    """Our cell's signal ports, functions and precharge key from its definition, which may have no timing index yet."""
-    try:
-        definition = definitions.load(name, folder)
-    except DefinitionError as error:
-        raise CharError(str(error)) from None
-    signals = definition.signals
-    return CellSpec(name=name, ports=[port.name for port in signals],
-                    directions={port.name: port.direction for port in signals}, functions=definition.functions,
-                    arcs=[], slews=[], loads=[], precharge=definition.data.get("precharge", ""))
-
-
 def kit_spec(name, root):
     """A kit cell's signal ports and directions from the kit's CDL."""
     try:
@@ -270,7 +244,7 @@ def bench(pairs, printer=print):
     root = environment("PDK_ROOT")
 
     # every netlist before any run
-    specs = [(cell_spec(ours), kit_spec(kit, root)) for ours, kit in pairs]
+    specs = [(cells.load(ours), kit_spec(kit, root)) for ours, kit in pairs]
     for spec in itertools.chain.from_iterable(specs):
         nets(netlist, spec.name)
 

@@ -1,27 +1,47 @@
 import argparse
+import dataclasses
 import os
-import re
 import sys
 from pathlib import Path
 
+from jedom import liberty
 from jedom.char import cell as cells
-from jedom.char import combinational
-from jedom.char.cell import Arc, CellSpec
-from jedom.char.leakage import KIT_CDL
+from jedom.char import combinational, leakage
+from jedom.char.cell import Arc
 from jedom.char.spice import CharError, Runner, corners
+from jedom.liberty import LibertyError
+
+KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 
 
-def kit_spec(name, ours, root):
-    """The kit cell seen through our cell's pins, in the kit's port order."""
-    text = (Path(root) / KIT_CDL).read_text()
-    found = re.search(rf"^\.SUBCKT\s+{name}\s+([^\n]*)$", text, re.M)
-    if not found:
-        raise CharError(f"{name} is not in the kit's CDL")
-    ports = [port for port in found.group(1).split() if port not in cells.SUPPLIES]
-    if sorted(ports) != sorted(ours.ports):
-        raise CharError(f"{name} has pins {ports}, {ours.name} has {ours.ports}")
-    return CellSpec(name=name, ports=ports, directions=ours.directions, functions=ours.functions,
-                    arcs=[Arc(a.related, a.pin, a.sense) for a in ours.arcs], slews=[], loads=[])
+def kit_spec(name, root, corner):
+    """A kit cell with its ports from the kit's CDL and its functions and arcs from the kit's Liberty."""
+    spec = leakage.kit_spec(name, root)
+    try:
+        found = liberty.find_cell(liberty.read(Path(root) / KIT_LIBERTY.format(corner=corner)), name)
+    except LibertyError as error:
+        raise CharError(f"{name}: {error}") from None
+    functions, arcs = {}, []
+    for pin in found.get_groups("pin"):
+        output = str(pin.args[0])
+        function = liberty.text(pin, "function")
+        if function:
+            functions[output] = function
+        for timing in pin.get_groups("timing"):
+            arcs.append(Arc(liberty.text(timing, "related_pin"), output, liberty.text(timing, "timing_sense")))
+    return dataclasses.replace(spec, functions=functions, arcs=arcs)
+
+
+def report(spec, result):
+    for arc in result["arcs"]:
+        edges = ", ".join(f"{edge} {arc[f'cell_{edge}'][0][0] * 1e3:.1f} ps" for edge in arc["edges"])
+        print(f"{spec.name} {arc['related']} to {arc['pin']}: {edges}")
+    for pin, caps in result["capacitance"].items():
+        print(f"{spec.name} capacitance of {pin}: {max(caps.values()) * 1e3:.2f} fF")
+    for item in result["leakage"]:
+        print(f"{spec.name} leakage {item['when']}: {item['power_pw']:.1f} pW")
+    worst = max(result["leakage"], key=lambda item: item["power_pw"])
+    print(f"{spec.name} worst leakage: {worst['power_pw']:.1f} pW with {worst['when']}")
 
 
 def main(argv=None):
@@ -38,7 +58,7 @@ def main(argv=None):
     if corner is None:
         raise CharError(f"no corner {args.corner}")
     ours = cells.load(args.cell)
-    kit = kit_spec(args.kit_cell, ours, os.environ.get("PDK_ROOT", ""))
+    kit = kit_spec(args.kit_cell, os.environ.get("PDK_ROOT", ""), corner.name)
     runner = Runner(Path("build/neighbour") / args.cell)
     print(f"{corner.name}, input slew {args.slew} ns, load {args.load} pF")
     for spec in (ours, kit):
@@ -46,15 +66,7 @@ def main(argv=None):
         if not netlist.is_file():
             raise CharError(f"{netlist} is missing")
         spec.slews, spec.loads = [args.slew], [args.load]
-        result = combinational.characterise(spec, corner, netlist, runner, reference=(0, 0))
-        for arc in result["arcs"]:
-            print(f"{spec.name} {arc['related']} to {arc['pin']}: rise {arc['cell_rise'][0][0] * 1e3:.1f} ps, "
-                  f"fall {arc['cell_fall'][0][0] * 1e3:.1f} ps")
-        for pin, caps in result["capacitance"].items():
-            print(f"{spec.name} capacitance of {pin}: {max(caps.values()) * 1e3:.2f} fF")
-        for item in result["leakage"]:
-            print(f"{spec.name} leakage {item['when']}: {item['power_pw']:.1f} pW")
-        print(f"{spec.name} worst leakage: {max(item['power_pw'] for item in result['leakage']):.1f} pW")
+        report(spec, combinational.characterise(spec, corner, netlist, runner, reference=(0, 0)))
 
 
 if __name__ == "__main__":

@@ -17,6 +17,8 @@ FIRST_BRACKET_PS = 1024
 SEEDED_BRACKET_PS = 32
 WIDTH_BRACKET_PS = 1024
 SETUP_BRACKET_PS = 1024
+# The setup of an input rule is searched at both ends of the data slew range.
+SETUP_SEARCHES = 2
 
 # CPU seconds of one transient run, user and system, the higher of two readings of
 # build/char/cost.json from `.ci/run` on a clean clone under taskset -c 0,1, on the
@@ -32,13 +34,15 @@ class Plan:
     counts 3 by 3 tables of RN or SN to the outputs. constrained counts pins with
     setup and hold (or recovery and removal): both constraints and both data edges
     are searched side by side in one run per step. widths counts minimum pulse widths.
-    rules counts single setup values of a dynamic cell's input rule.
+    rules counts single setup values of a dynamic cell's input rule. leakage counts
+    the transients that lead to the leakage operating points, one for all states.
     """
     arcs: int = 0
     async_arcs: int = 0
     constrained: int = 0
     widths: int = 0
     rules: int = 0
+    leakage: int = 0
 
 
 def steps(bracket_ps, resolution_ps=RESOLUTION_PS):
@@ -56,34 +60,36 @@ def cell_runs(plan):
             + plan.async_arcs * ASYNC_TABLE
             + plan.constrained * constraint_table_runs()
             + plan.widths * steps(WIDTH_BRACKET_PS)
-            + plan.rules * steps(SETUP_BRACKET_PS))
+            + plan.rules * SETUP_SEARCHES * steps(SETUP_BRACKET_PS)
+            + plan.leakage)
 
 
 # The planned library, from the cell tables of the plan. Domino cells get one
 # minimum clock width each, the precharge phase; flip-flops get CLK high, CLK low
 # and each asynchronous pin low. A cell with a folder is counted from its definition instead.
 PLANNED = {
-    "STA_X_X_IN1_X2": Plan(arcs=1),
+    "STA_X_X_IN1_X2": Plan(arcs=1, leakage=1),
     "PHY_X_X_TAP_X1": Plan(),
-    "DOM_N_F_AN2_X1": Plan(arcs=3, widths=1, rules=1),
-    "STA_X_X_DFR_X1": Plan(arcs=1, async_arcs=1, constrained=2, widths=3),
-    "STA_X_X_BU1_X4": Plan(arcs=1),
-    "STA_X_X_TIE_X1": Plan(),
+    "DOM_N_F_AN2_X1": Plan(arcs=3, widths=1, rules=1, leakage=1),
+    "STA_X_X_DFR_X1": Plan(arcs=1, async_arcs=1, constrained=2, widths=3, leakage=1),
+    "STA_X_X_BU1_X4": Plan(arcs=1, leakage=1),
+    "STA_X_X_TIE_X1": Plan(leakage=1),
     "PHY_X_X_FILL_X1": Plan(),
     "PHY_X_X_FILL_X2": Plan(),
-    "STA_X_X_DFSR_X1": Plan(arcs=1, async_arcs=2, constrained=3, widths=4),
-    "STA_X_X_SDFR_X1": Plan(arcs=1, async_arcs=1, constrained=4, widths=3),
-    "STA_X_X_EDFR_X1": Plan(arcs=1, async_arcs=1, constrained=3, widths=3),
-    "DYN_N_U_ND2_X1": Plan(arcs=3, widths=1, rules=1),
-    "DYN_P_U_NR2_X1": Plan(arcs=3, widths=1, rules=1),
-    "DYN_NP_U_AN4_X1": Plan(arcs=6, widths=2, rules=2),
-    "DYN_NP_U_FA_X1": Plan(arcs=8, widths=2, rules=2),
+    "STA_X_X_DFSR_X1": Plan(arcs=1, async_arcs=2, constrained=3, widths=4, leakage=1),
+    "STA_X_X_SDFR_X1": Plan(arcs=1, async_arcs=1, constrained=4, widths=3, leakage=1),
+    "STA_X_X_EDFR_X1": Plan(arcs=1, async_arcs=1, constrained=3, widths=3, leakage=1),
+    "DYN_N_U_ND2_X1": Plan(arcs=3, widths=1, rules=1, leakage=1),
+    "DYN_P_U_NR2_X1": Plan(arcs=3, widths=1, rules=1, leakage=1),
+    "DYN_NP_U_AN4_X1": Plan(arcs=6, widths=2, rules=2, leakage=1),
+    "DYN_NP_U_FA_X1": Plan(arcs=8, widths=2, rules=2, leakage=1),
 }
 
 
 def from_definition(definition):
     data = definition.data
-    return Plan(arcs=len(data.get("arc", [])), widths=len(data.get("width", [])), rules=1 if data.get("input_rule") else 0)
+    return Plan(arcs=len(data.get("arc", [])), widths=len(data.get("width", [])),
+                rules=1 if data.get("input_rule") else 0, leakage=1 if definition.outputs else 0)
 
 
 def library(cells=definitions.CELLS):

@@ -9,7 +9,7 @@ On a fresh machine, from the repository root:
     make          # Python environment, GDS, LEF, extraction, characterisation, Liberty, Verilog
     make test     # kit neighbours' netlists, pytest, then signoff run on every configuration, then the pending list
 
-`make views` copies the rebuilt LEF, Verilog and Liberty over the committed ones after a change that moves them. `make neighbours` runs the inverter and `sg13g2_inv_2` through the same characterisation for comparison.
+`make views` copies the rebuilt LEF, Verilog and Liberty over the committed ones after a change that moves them. `make neighbours` runs each cell and its kit neighbour (`sg13g2_inv_2`, `sg13g2_and2_1`) through the same characterisation for comparison. Each cell's `notes.md` has the figures.
 
 ## Tools
 
