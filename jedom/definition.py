@@ -14,7 +14,7 @@ CLASSES = ("core", "tap", "fill")
 DIRECTIONS = ("input", "output", "inout")
 USES = ("signal", "power", "ground")
 PININFO = {"I": "input", "O": "output", "B": "inout"}
-KEYS = {"class", "footprint", "ports", "precharge", "nodes", "arc", "index", "width", "input_rule",
+KEYS = {"class", "footprint", "ports", "precharge", "nodes", "ff", "arc", "index", "width", "input_rule",
         "settle_ns_per_pf", "drive_kohm"}
 
 
