@@ -1,3 +1,4 @@
+import math
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -93,6 +94,29 @@ class Cell:
     def metal1(self, x0, y0, x1, y1):
         return self.rect("Metal1", x0, y0, x1, y1)
 
+    def metal2(self, x0, y0, x1, y1):
+        """Metal2 inside a cell, which the LEF carries as an obstruction."""
+        rect = self.rect("Metal2", x0, y0, x1, y1)
+        self.obstruct("Metal2", rect)
+        return rect
+
+    def via1(self, x, y, along="x", alone=False):
+        """A Via1 with its Metal1 and Metal2 landings. The Metal1 landing has its end caps
+        along the given axis and, where it is alone, grows along it to M1.d. Metal2 runs
+        along x, as the cell's Metal2 does. Returns the Metal1 landing."""
+        rules = self.rules
+        half = rules["V1.a"] / 2
+        self.rect("Via1", x - half, y - half, x + half, y + half)
+        along_half, across_half = half + rules["V1.c1"], half + rules["V1.c"]
+        if alone:
+            along_half = max(along_half, rules["M1.d"] / (4 * across_half))
+            along_half = math.ceil(round(along_half / rules["grid"], 6)) * rules["grid"]
+        upper = (half + rules["M2.c1"], max(half + rules["M2.c"], rules["M2.a"] / 2))
+        self.metal2(x - upper[0], y - upper[1], x + upper[0], y + upper[1])
+        if along == "y":
+            return self.metal1(x - across_half, y - along_half, x + across_half, y + along_half)
+        return self.metal1(x - along_half, y - across_half, x + along_half, y + across_half)
+
     def contact(self, x, y):
         half = self.rules["Cnt.a"] / 2
         return self.rect("Cont", x - half, y - half, x + half, y + half)
@@ -140,75 +164,88 @@ class Cell:
         clearance = max(rules["Cnt.f"], rules["Gat.d"] + rules["Cnt.c"]) if narrow else rules["Cnt.f"]
         return clearance + rules["Cnt.a"] / 2
 
-    def mos(self, kind, gates, length, width, nets, bottom=None, spans=None):
-        """A row of fingers on one Activ strip.
+    def mos(self, kind, gates, length, width, nets, spans=None, clearance=None):
+        """A row of fingers on one Activ strip, flush with the band edge of its kind.
 
-        gates are the x centres of the fingers and length is one gate length or one
-        for each finger; nets name the diffusion before, between and after them,
-        None where two fingers share an uncontacted node. A finger narrower than a
-        contact gets pads of contact height under its contacts, flush with the band
-        edge of the strip. spans limits the contacts of a net to a height range.
+        gates are the x centres of the fingers, and length and width are one value or
+        one for each finger; nets name the diffusion before, between and after them,
+        None where two fingers share an uncontacted node. A contacted column is as tall
+        as its taller neighbour and at least a contact's height; beside a finger that is
+        narrower than its column the contact keeps Gat.d from the finger's end cap.
+        spans limits the contacts of a net to a height range.
         """
         rules = self.rules
-        lengths = list(length) if isinstance(length, (list, tuple)) else [length] * len(gates)
-        if len(lengths) != len(gates):
-            raise LayoutError(f"{self.name}: {len(gates)} gates with {len(lengths)} lengths")
-        if len(nets) != len(gates) + 1:
-            raise LayoutError(f"{self.name}: {len(gates)} gates need {len(gates) + 1} diffusion nets")
+        count = len(gates)
+        lengths = list(length) if isinstance(length, (list, tuple)) else [length] * count
+        widths = list(width) if isinstance(width, (list, tuple)) else [width] * count
+        if len(lengths) != count or len(widths) != count:
+            raise LayoutError(f"{self.name}: {count} gates with {len(lengths)} lengths and {len(widths)} widths")
+        if len(nets) != count + 1:
+            raise LayoutError(f"{self.name}: {count} gates need {count + 1} diffusion nets")
         for value in lengths:
             if value < rules["Gat.a"] - 1e-9:
                 raise LayoutError(f"{self.name}: gate length {value} is under Gat.a")
         band = self.template["nmos"] if kind == "n" else self.template["pmos"]
-        if bottom is None:
-            bottom = band["bottom"] if kind == "n" else round(band["top"] - width, 3)
-        top = round(bottom + width, 3)
-        if bottom < band["bottom"] - 1e-9 or top > band["top"] + 1e-9:
-            raise LayoutError(f"{self.name}: {kind}MOS Activ {bottom} to {top} leaves its band")
-
         pad_height = rules["Cnt.a"] + 2 * rules["Cnt.c"]
-        narrow = width < pad_height - 1e-9
-        if narrow:
-            pad_bottom = bottom if kind == "n" else round(top - pad_height, 3)
-            pad_top = round(pad_bottom + pad_height, 3)
-            if pad_bottom < band["bottom"] - 1e-9 or pad_top > band["top"] + 1e-9:
-                raise LayoutError(f"{self.name}: contact pads of a {width} um finger leave the band")
-        reach = self.contact_reach(narrow)
+        tallest = max(max(widths), pad_height if any(nets) else 0)
+        if tallest > band["top"] - band["bottom"] + 1e-9:
+            raise LayoutError(f"{self.name}: {kind}MOS Activ {tallest} um tall leaves its band")
+
+        def extent(height):
+            """Bottom and top of a piece of the strip that is this tall."""
+            if kind == "n":
+                return band["bottom"], round(band["bottom"] + height, 3)
+            return round(band["top"] - height, 3), band["top"]
+
+        # COLUMNS
         edge = rules["Cnt.a"] / 2 + rules["Cnt.c"]
         columns = []
         for index, net in enumerate(nets):
-            if index == 0:
-                x = gates[0] - lengths[0] / 2 - reach
-            elif index == len(gates):
-                x = gates[-1] + lengths[-1] / 2 + reach
+            beside = [widths[i] for i in (index - 1, index) if 0 <= i < count]
+            height = max(beside + [pad_height]) if net else max(beside)
+            left = gates[index - 1] + lengths[index - 1] / 2 if index > 0 else None
+            right = gates[index] - lengths[index] / 2 if index < count else None
+            least_left, least_right = (clearance or {}).get(index, (0.0, 0.0))
+            reach_left = max(least_left, self.contact_reach(index > 0 and height > widths[index - 1] + 1e-9))
+            reach_right = max(least_right, self.contact_reach(index < count and height > widths[index] + 1e-9))
+            if left is None:
+                x = right - reach_right if net else right - rules["Act.c"]
+            elif right is None:
+                x = left + reach_left if net else left + rules["Act.c"]
             else:
-                left, right = gates[index - 1] + lengths[index - 1] / 2, gates[index] - lengths[index] / 2
-                x = (left + right) / 2
-                need = 2 * reach if net else rules["Gat.b"]
+                need = reach_left + reach_right if net else rules["Gat.b"]
                 if right - left < need - 1e-9:
                     raise LayoutError(f"{self.name}: fingers {right - left:.3f} um apart need {need:.3f}")
-            columns.append((round(x, 3), net))
+                x = (left + reach_left + right - reach_right) / 2 if net else (left + right) / 2
+            columns.append((round(round(x / rules["grid"]) * rules["grid"], 3), net, height))
 
-        x0 = round(columns[0][0] - edge, 3) if nets[0] else round(gates[0] - lengths[0] / 2 - rules["Act.c"], 3)
-        x1 = round(columns[-1][0] + edge, 3) if nets[-1] else round(gates[-1] + lengths[-1] / 2 + rules["Act.c"], 3)
-        active = self.rect("Activ", x0, bottom, x1, top)
-        area = (x1 - x0) * width
-        if narrow:
-            for x, net in columns:
-                if net:
-                    self.rect("Activ", x - edge, pad_bottom, x + edge, pad_top)
-                    area += 2 * edge * (pad_height - width)
+        # ACTIV
+        x0 = round(columns[0][0] - edge, 3) if nets[0] else columns[0][0]
+        x1 = round(columns[-1][0] + edge, 3) if nets[-1] else columns[-1][0]
+        area = 0.0
+        for index in range(count):
+            start = x0 if index == 0 else columns[index][0]
+            end = x1 if index == count - 1 else columns[index + 1][0]
+            self.rect("Activ", start, *extent(widths[index])[:1], end, extent(widths[index])[1])
+            area += (end - start) * widths[index]
+        for x, net, height in columns:
+            if net:
+                self.rect("Activ", x - edge, extent(height)[0], x + edge, extent(height)[1])
+                area += 2 * edge * max(0.0, height - min(widths))
         if area < rules["Act.d"]:
             raise LayoutError(f"{self.name}: Activ area under Act.d")
+        low, high = extent(tallest)
+        active = Rect(x0, low, x1, high)
 
-        device = Mos(kind, lengths[0], width, active, [])
+        device = Mos(kind, lengths[0], max(widths), active, [])
         cap = rules["Gat.c"]
-        for x, value in zip(gates, lengths):
+        for x, value, size in zip(gates, lengths, widths):
+            bottom, top = extent(size)
             device.gates.append(self.rect("GatPoly", x - value / 2, bottom - cap, x + value / 2, top + cap))
         spans = spans or {}
-        for x, net in columns:
+        for x, net, height in columns:
             if net:
-                low, high = (pad_bottom, pad_top) if narrow else (bottom, top)
-                low, high = spans.get(net, (low, high))
+                low, high = spans.get(net, extent(height))
                 device.strips.setdefault(net, []).append(self.contact_column(x, low, high))
         self.devices.append(device)
         return device

@@ -40,12 +40,19 @@ def edited_table(tmp_path, name, value):
 @pytest.mark.parametrize("name", TABLE.names())
 def test_entry_matches_the_kit(name, decks, kit_values):
     entry = TABLE.entry(name)
-    assert entry["value"] == kit_values[name.replace(".", "_")]
+    key = name.replace(".", "_")
+    # The kit keeps one value for Metal2 to Metal5 under Mn, and its Metal(n) deck names the rule by its layer number.
+    shared = re.sub(r"^M[2-5]_", "Mn_", key)
+    if key in kit_values or shared in kit_values:
+        assert entry["value"] == kit_values.get(key, kit_values.get(shared))
     deck = (decks / entry["deck"]).read_text()
     if name == "grid":
         assert "ongrid" in deck
         return
-    call = rf"output\(\s*[\"']{re.escape(name)}[\"']"
+    spelled = re.escape(name)
+    if shared != key:
+        spelled = f"(?:{spelled}|M#{{met_no}}{re.escape(name[2:])})"
+    call = rf"output\(\s*[\"']{spelled}[\"']"
     assert re.search(call, deck), f"{entry['deck']} does not emit {name}"
     messages = re.findall(call + r'\s*,\s*"([^"]*)"', deck)
     printed = [re.search(r"= ([\d.]+)$", message) for message in messages]
@@ -53,6 +60,7 @@ def test_entry_matches_the_kit(name, decks, kit_values):
         assert printed and all(printed), f"{name}: no value in the deck message"
     for found in filter(None, printed):
         assert float(found.group(1)) == entry["value"]
+    assert key in kit_values or shared in kit_values or any(printed), f"{name}: the kit gives no value to compare"
 
 
 # LOADER

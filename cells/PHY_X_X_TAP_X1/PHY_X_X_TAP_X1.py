@@ -15,13 +15,16 @@ def build(rules=None, template=None):
 
     # TIES
     # The P+ tie sits across the VSS rail and the N+ tie across the VDD rail, each shared with the flipped row.
+    # One contact on a site boundary: a tap in the flipped row, any number of sites along, then puts its
+    # contact on ours or a whole site away, never in part over it.
     half = template["tap"]["tie_height"] / 2
     x0, x1 = rules["Act.b"] / 2, cell.width - rules["Act.b"] / 2
+    middle = round(cell.width / 2, 3)
     cell.rect("Activ", x0, -half, x1, half)
     cell.rect("pSD", 0, -half - rules["pSD.c1"], cell.width, half + rules["pSD.c1"])
-    cell.contact_row(0, x0, x1)
+    cell.contact(middle, 0)
     cell.rect("Activ", x0, cell.height - half, x1, cell.height + half)
-    cell.contact_row(cell.height, x0, x1)
+    cell.contact(middle, cell.height)
     return cell
 
 
