@@ -163,3 +163,41 @@ def test_inner_nodes_carry_metal1_labels_that_are_not_pins(name):
         assert any(polygon.contain(label.origin) for polygon in metal), node
         assert not any(polygon.contain(label.origin) for polygon in shapes(cell, "Metal1.pin")), node
         assert node not in cell.pins
+
+
+# MIXED FINGERS
+
+def test_column_beside_a_narrower_finger_keeps_gat_d_from_its_end_cap(scratch):
+    device = scratch.mos("n", [0.6, 1.2], 0.13, [0.45, 0.15], nets=["VSS", "Y", "VDD"])
+    [column] = device.strips["Y"]
+    narrow_gate = device.gates[1]
+    contact_edge = column.cx + RULES["Cnt.a"] / 2 + RULES["Cnt.c"]
+    assert narrow_gate.x0 - contact_edge >= RULES["Gat.d"] - 1e-9
+    activ = gdstk.boolean(shapes(scratch, "Activ"), [], "or")
+    assert len(activ) == 1
+
+
+def test_fingers_too_close_beside_a_narrower_one_fail(scratch):
+    scratch.mos("n", [0.6, 1.14], 0.13, [0.45, 0.15], nets=["VSS", "Y", "VDD"])
+    with pytest.raises(LayoutError, match="apart"):
+        scratch.mos("n", [0.6, 1.135], 0.13, [0.45, 0.15], nets=["VSS", "Y", "VDD"])
+
+
+def test_clearance_moves_a_column_away_from_its_gate(scratch):
+    plain = scratch.mos("n", [0.6], 0.13, 0.45, nets=["A", "B"])
+    cleared = Cell("CLEARED", 4, RULES, TEMPLATE).mos("n", [0.6], 0.13, 0.45, nets=["A", "B"], clearance={1: (0.345, 0.0)})
+    assert plain.strips["B"][0].cx == pytest.approx(0.6 + 0.065 + 0.19)
+    assert cleared.strips["B"][0].cx == pytest.approx(0.6 + 0.065 + 0.345)
+
+
+# VIAS
+
+def test_lone_via_landing_meets_m1_d(scratch):
+    landing = scratch.via1(0.96, 2.10, "y", alone=True)
+    area = (landing.x1 - landing.x0) * (landing.y1 - landing.y0)
+    assert area >= RULES["M1.d"] - 1e-9
+    assert landing.x1 - landing.x0 == pytest.approx(RULES["V1.a"] + 2 * RULES["V1.c"])
+    [metal2] = shapes(scratch, "Metal2")
+    (x0, y0), (x1, y1) = metal2.bounding_box()
+    assert (y1 - y0) / 1000 >= RULES["M2.a"] - 1e-9
+    assert ("Metal2", ) == tuple({layer for layer, _ in scratch.obstructions})
