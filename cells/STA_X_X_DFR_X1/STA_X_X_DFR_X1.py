@@ -9,8 +9,10 @@ SITES = 27
 L = 0.13
 FEEDBACK_LENGTH = 0.26
 NARROW = 0.15
-CLOCK_N, CLOCK_P = 0.45, 0.6
+CLOCK_N, CLOCK_P = 0.74, 1.12
 GATE = 0.45
+NAND_N, NAND_P = 0.55, 0.74
+PASS = 0.74
 OUTPUT_N, OUTPUT_P = 0.74, 1.12
 
 # Each net between stages runs on Metal2 at one Metal1 track's height; gates reach it through a pad and a Via1.
@@ -61,9 +63,12 @@ def build(rules=None, template=None):
     def stub(net, strip, to_y):
         """A Via1 on a contact column and a Metal2 run from it to the net's level."""
         y = snap(strip.cy)
+        keep(net, strip)
         keep(net, cell.via1(strip.cx, y, "y", alone=True))
+        # As wide as the via's landing, so that no Metal2 notch opens between the landing and the level.
+        along = rules["V1.a"] / 2 + rules["M2.c1"]
         width = rules["M2.a"] / 2
-        cell.metal2(strip.cx - width, min(y, to_y) - width, strip.cx + width, max(y, to_y) + width)
+        cell.metal2(strip.cx - along, min(y, to_y) - width, strip.cx + along, max(y, to_y) + width)
         vias.setdefault(net, []).append((strip.cx, to_y))
 
     def join(net, lower, upper):
@@ -98,13 +103,13 @@ def build(rules=None, template=None):
     d_column, m1_column = tg1 - 0.41, tg1 + 0.41
     feedback = [snap(m1_column + 0.285), snap(m1_column + 0.595), snap(m1_column + 0.905)]
     nand_n = [4.775, 5.085]
-    master_n = cell.mos("n", [tg1, *feedback, *nand_n], L, [GATE, NARROW, NARROW, NARROW, GATE, GATE],
+    master_n = cell.mos("n", [tg1, *feedback, *nand_n], L, [GATE, NARROW, NARROW, NARROW, NAND_N, NAND_N],
                         ["D", "m1", None, None, "VSS", None, "m2"], clearance={0: (0.0, 0.345), 1: (0.345, 0.0)})
     pf1 = snap(m1_column + 0.22 + FEEDBACK_LENGTH / 2)
     pf2 = 4.28
     nand_p = [4.92, 5.43]
     master_p = cell.mos("p", [tg1, pf1, pf2, *nand_p], [L, FEEDBACK_LENGTH, L, L, L],
-                        [GATE, NARROW, NARROW, GATE, GATE], ["D", "m1", None, "VDD", "m2", "VDD"],
+                        [GATE, NARROW, NARROW, NAND_P, NAND_P], ["D", "m1", None, "VDD", "m2", "VDD"],
                         clearance={0: (0.0, 0.345), 1: (0.345, 0.0)})
     gate("cn", [(master_n.gates[0], None)], tg1)
     gate("cp", [(None, master_p.gates[0])], tg1)
@@ -128,8 +133,8 @@ def build(rules=None, template=None):
 
     # TG2
     tg2_n, tg2_p = 6.37, 7.51
-    pass_n = cell.mos("n", [tg2_n], L, GATE, ["m2", "s1"], clearance={1: (0.33, 0.0)})
-    pass_p = cell.mos("p", [tg2_p], L, GATE, ["m2", "s1"], clearance={0: (0.0, 0.315)})
+    pass_n = cell.mos("n", [tg2_n], L, PASS, ["m2", "s1"], clearance={1: (0.33, 0.0)})
+    pass_p = cell.mos("p", [tg2_p], L, PASS, ["m2", "s1"], clearance={0: (0.0, 0.315)})
     gate("cp", [(pass_n.gates[0], None)], tg2_n)
     gate("cn", [(None, pass_p.gates[0])], tg2_p)
     rise("m2", pass_n.strips["m2"][0], level("m2"))
