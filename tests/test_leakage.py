@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
+from jedom import liberty
 from jedom.char import cell as cells
-from jedom.char import leakage
+from jedom.char import combinational, leakage
 from jedom.char.spice import CharError, Runner, corners, header, parse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,10 +15,17 @@ CASES = Path(__file__).parent / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
 DOMINO = "DOM_N_F_AN2_X1"
 INVERTER = "STA_X_X_IN1_X2"
+FLOP = "STA_X_X_DFR_X1"
+KIT_FLOP = "sg13g2_dfrbp_1"
 TYPICAL = corners()[0]
 
 DOMINO_STATES = ["!A&!B&!CLK", "!A&B&!CLK", "A&!B&!CLK", "A&B&!CLK",
                  "!A&!B&CLK", "!A&B&CLK", "A&!B&CLK", "A&B&CLK"]
+
+FLOP_STATES = ["!CLK&!D&!RN&!Q&QN", "!CLK&!D&RN&!Q&QN", "!CLK&!D&RN&Q&!QN",
+               "!CLK&D&!RN&!Q&QN", "!CLK&D&RN&!Q&QN", "!CLK&D&RN&Q&!QN",
+               "CLK&!D&!RN&!Q&QN", "CLK&!D&RN&!Q&QN", "CLK&!D&RN&Q&!QN",
+               "CLK&D&!RN&!Q&QN", "CLK&D&RN&!Q&QN", "CLK&D&RN&Q&!QN"]
 
 
 def case(name):
@@ -27,11 +35,12 @@ def case(name):
 class Canned:
     """Runs that answer with stored ngspice logs, read as the runner reads them."""
 
-    def __init__(self, *logs):
+    def __init__(self, *logs, edit=lambda text: text):
         self.logs = list(logs)
+        self.edit = edit
 
     def run(self, jobs):
-        return [parse(case(self.logs.pop(0)), measures, name) for name, _, measures in jobs]
+        return [parse(self.edit(case(self.logs.pop(0))), measures, name) for name, _, measures in jobs]
 
 
 def canned_head(title):
@@ -65,6 +74,58 @@ def test_clock_that_precharges_high_takes_its_high_states_first():
 def test_unusable_precharge_key_fails(precharge, message):
     with pytest.raises(CharError, match=message):
         cells.clock_of(DOMINO, precharge, {"A": "input", "B": "input", "CLK": "input", "Y": "output"})
+
+
+def test_flip_flop_has_twelve_states_at_both_clock_levels():
+    found = leakage.states(cells.load(FLOP))
+    assert [state.when for state in found] == FLOP_STATES
+    assert [state.stored["IQ"] for state in found] == [0, 0, 1] * 4
+
+
+def test_flip_flop_loads_its_value_with_the_reset_released():
+    found = {state.when: state for state in leakage.states(cells.load(FLOP))}
+    assert found["!CLK&!D&RN&Q&!QN"].loading == {"D": 1, "RN": 1}
+    assert found["CLK&D&RN&!Q&QN"].loading == {"D": 0, "RN": 1}
+
+
+def test_cleared_state_loads_the_other_value_first():
+    found = {state.when: state for state in leakage.states(cells.load(FLOP))}
+    assert found["CLK&!D&!RN&!Q&QN"].loading == {"D": 1, "RN": 1}
+
+
+def test_kit_flip_flop_states_are_those_of_its_liberty():
+    root = os.environ["PDK_ROOT"]
+    listed = liberty.find_cell(liberty.read(Path(root) / leakage.KIT_LIBERTY), KIT_FLOP).get_groups("leakage_power")
+
+    # The kit writes some of its AND operators as *
+    kit = {liberty.text(group, "when").replace("*", "&") for group in listed}
+    found = [state.when for state in leakage.states(leakage.kit_spec(KIT_FLOP, root))]
+    assert len(found) == len(set(found)) == 12
+    assert set(found) == kit
+
+
+def ff_case(name):
+    return cells.load(name, CASES / "leakage_ff")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("FF_NO_NEXT_STATE", r"FF_NO_NEXT_STATE: \[ff\] has no next_state"),
+    ("FF_NO_TABLE", "function 'IQ' of Q names IQ, which is neither an input nor the state of an \\[ff\\] table"),
+    ("FF_NOT_A_TABLE", r"\[ff\] is not a table"),
+    ("FF_PRESET", r"\[ff\] key preset is not read"),
+    ("FF_GARBLED_NEXT_STATE", "function 'D&' cannot be evaluated"),
+    ("FF_NEGATED_CLOCK", r"\[ff\] clocked_on '!CLK' is not an input pin"),
+    ("FF_ONE_STATE", r"\[ff\] state \['IQ'\] is not two names apart from the pins"),
+    ("FF_CLEAR_ON_CLOCK", r"\[ff\] clear '!RN&CLK' names a pin that is not a data input"),
+])
+def test_unreadable_ff_table_fails(name, message):
+    with pytest.raises(CharError, match=message):
+        ff_case(name)
+
+
+def test_flip_flop_that_no_input_loads_fails():
+    with pytest.raises(CharError, match="FF_NEVER_LOADS: no levels of D, RN load IQ = 1 on a CLK edge"):
+        leakage.states(ff_case("FF_NEVER_LOADS"))
 
 
 # NETLIST
@@ -158,6 +219,24 @@ def test_state_settled_against_its_function_fails():
                         canned_head, runner, "canned")
 
 
+def with_output(level):
+    return lambda text: text.replace("s0_output0 = 1.200000e+00", f"s0_output0 = {level:e}")
+
+
+def test_output_just_inside_the_margin_passes():
+    runner = Canned("leakage_transient.log", "leakage_operating.log", edit=with_output(1.0805))
+    found = leakage.measure(cells.load(INVERTER), CASES / "leakage_inverter_only.spice", 1.2,
+                            canned_head, runner, "canned")
+    assert len(found) == 2
+
+
+def test_output_just_past_the_margin_fails():
+    runner = Canned("leakage_transient.log", "leakage_operating.log", edit=with_output(1.0795))
+    with pytest.raises(CharError, match="state !A settles with Y at 1.08 V where its function gives 1.2 V"):
+        leakage.measure(cells.load(INVERTER), CASES / "leakage_inverter_only.spice", 1.2,
+                        canned_head, runner, "canned")
+
+
 # THE BENCH'S INPUTS
 
 @pytest.fixture
@@ -199,6 +278,17 @@ def test_kit_cell_not_in_the_kit_fails():
 def test_kit_cell_ports_come_from_the_kit():
     spec = leakage.kit_spec("sg13g2_and2_1", os.environ["PDK_ROOT"])
     assert spec.inputs == ["A", "B"] and spec.outputs == ["X"]
+    assert cells.evaluate(spec.functions["X"], {"A": 1, "B": 1}) == 1 and spec.ff is None
+
+
+@pytest.mark.parametrize("name, message", [
+    ("case_dfsr", r"case_dfsr: \[ff\] key clear_preset_var1 is not read"),
+    ("case_dfr_bare", "case_dfr_bare: the kit's Liberty gives output Q_N no function"),
+    ("case_not_in_liberty", "case_not_in_liberty: 0 groups cell case_not_in_liberty"),
+])
+def test_kit_cell_the_module_cannot_read_fails(name, message):
+    with pytest.raises(CharError, match=message):
+        leakage.kit_spec(name, CASES / "leakage_kit")
 
 
 # SIMULATED
@@ -262,3 +352,91 @@ def test_bench_prints_the_inverter_ratio(signoff_run, monkeypatch):
     assert figures[f"{INVERTER}_ratio"] == pytest.approx(
         figures[f"{INVERTER}_worst_pw"] / figures["sg13g2_inv_2_worst_pw"], rel=1e-5)
     assert any(re.fullmatch(rf"{INVERTER} worst state !?A, sg13g2_inv_2 worst state !?A", line) for line in lines)
+
+
+# FLIP-FLOP SIMULATED
+
+def schematic_without(name, folder, devices):
+    """The schematic as subcircuit calls without the devices that match, of which there must be some."""
+    scratch = folder / f"{name}.spice"
+    rows = (ROOT / "cells" / name / f"{name}.cdl").read_text().splitlines()
+    kept = [row for row in rows if not re.match(devices, row)]
+    assert len(kept) < len(rows)
+    scratch.write_text(re.sub(r"^M", "XM", "\n".join(kept) + "\n", flags=re.M))
+    return scratch
+
+
+@pytest.fixture(scope="module")
+def flop(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("flop")
+    netlist = netlist_of(FLOP, folder)
+    runner = Runner(folder / "runs", workers=1)
+    result = combinational.characterise(cells.load(FLOP), TYPICAL, netlist, runner)
+    return netlist, runner, result
+
+
+def test_flip_flop_measures_twelve_states_in_one_transient(flop):
+    _, runner, result = flop
+    assert [item["when"] for item in result["leakage"]] == FLOP_STATES
+    assert runner.count == 1
+
+
+def test_flip_flop_counts_the_driver_of_each_high_input(flop):
+    found = {item["when"]: item for item in flop[2]["leakage"]}
+    assert found["!CLK&D&RN&!Q&QN"]["input_pw"] > found["!CLK&!D&RN&!Q&QN"]["input_pw"] > 0
+    assert found["!CLK&!D&!RN&!Q&QN"]["input_pw"] == 0
+
+
+def test_flip_flop_state_reached_by_the_clear_matches_a_long_parked_transient(flop, tmp_path):
+    netlist, _, result = flop
+    found = {item["when"]: item for item in result["leakage"]}
+    deck = case("leakage_flop_long.sp").replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    deck = deck.replace(f".include build/extracted/{FLOP}.spice", f".include {netlist}")
+    [values] = Runner(tmp_path, workers=1).run([("long", deck, ["supply", "data", "reset", "q_end", "qn_end"])])
+    parked = -(values["supply"] + values["data"] + values["reset"]) * TYPICAL.vdd * 1e12
+
+    assert values["q_end"] < 0.1 * TYPICAL.vdd < 0.9 * TYPICAL.vdd < values["qn_end"]
+    assert found["!CLK&D&RN&!Q&QN"]["power_pw"] == pytest.approx(parked, rel=0.05)
+
+
+def test_flip_flop_leakage_reaches_liberty_with_its_when_strings(flop, tmp_path):
+    _, _, result = flop
+    spec = cells.load(FLOP)
+
+    # Pin capacitances and the table index come from the sequential characterisation, so any will do here.
+    timing = {"capacitance": {pin: {"rise": 0.001, "fall": 0.001} for pin in spec.inputs},
+              "slews": [0.08], "loads": [0.012]}
+    lines = liberty.header(TYPICAL) + liberty.cell_group(spec, {**result, **timing}, 1.0) + ["}", ""]
+    path = tmp_path / "flop.lib"
+    path.write_text("\n".join(lines))
+
+    groups = liberty.find_cell(liberty.read(path), FLOP).get_groups("leakage_power")
+    assert [liberty.text(group, "when") for group in groups] == FLOP_STATES
+    assert [float(group["value"]) for group in groups] == pytest.approx(
+        [item["power_pw"] for item in result["leakage"]], rel=1e-5)
+
+
+def test_stored_state_that_the_operating_point_loses_fails_with_its_name(tmp_path):
+    # Without the slave's feedback, s1 holds Q = 1 through the transient's short park but
+    # follows the open transmission gate in the operating point.
+    netlist = schematic_without(FLOP, tmp_path, r"M[PN]G\d ")
+    runner = Runner(tmp_path / "runs", workers=1)
+    with pytest.raises(CharError, match=rf"{FLOP}: state !CLK&!D&RN&Q&!QN settles with Q at \S+ V "
+                                        rf"where its function gives 1.2 V"):
+        leakage.measure(cells.load(FLOP), netlist, TYPICAL.vdd, lambda title: header(title, TYPICAL, netlist),
+                        runner, FLOP)
+
+
+def test_bench_prints_the_flip_flop_ratio_over_the_kit_states(signoff_run, monkeypatch, tmp_path):
+    combined = signoff_run / "cells.spice"
+    combined.write_text(netlist_of(FLOP, tmp_path).read_text() + (EXTRACTED / f"{KIT_FLOP}.spice").read_text())
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(combined))
+    lines = []
+    ratios = leakage.bench([(FLOP, KIT_FLOP)], lines.append)
+
+    kit = [line for line in lines if line.startswith(f"{KIT_FLOP} state ")]
+    assert len(kit) == 12 and any(line.startswith(f"{KIT_FLOP} state !CLK&!D&RESET_B&Q&!Q_N: ") for line in kit)
+    figures = {line.split(" = ")[0]: printed(line) for line in lines if " = " in line}
+    assert figures[f"{FLOP}_ratio"] == pytest.approx(ratios[FLOP], rel=1e-5)
+    assert figures[f"{FLOP}_ratio"] == pytest.approx(figures[f"{FLOP}_worst_pw"] / figures[f"{KIT_FLOP}_worst_pw"],
+                                                      rel=1e-5)

@@ -28,6 +28,15 @@ class Clock:
     precharge: int
 
 
+@dataclass(frozen=True)
+class FlipFlop:
+    """The storage of an edge-triggered cell as Liberty's ff group gives it."""
+    state: tuple
+    clock: str
+    next_state: str
+    clear: str = ""
+
+
 @dataclass
 class CellSpec:
     name: str
@@ -44,6 +53,7 @@ class CellSpec:
     nodes: dict = field(default_factory=dict)
     widths: list = field(default_factory=list)
     input_rule: dict = field(default_factory=dict)
+    ff: FlipFlop = None
 
     @property
     def inputs(self):
@@ -80,6 +90,8 @@ def load(name, folder=None):
     directions = {port.name: port.direction for port in definition.signals}
 
     clock = clock_of(name, data.get("precharge"), directions)
+    ff = flip_flop(name, data["ff"], directions) if "ff" in data else None
+    stored_in(name, definition.functions, directions, ff)
     arcs = []
     for entry in data.get("arc", []):
         arc = Arc(entry.get("related"), entry.get("pin"), entry.get("sense"), tuple(entry.get("edges", EDGES)))
@@ -119,6 +131,7 @@ def load(name, folder=None):
         nodes=nodes,
         widths=widths,
         input_rule=rule,
+        ff=ff,
     )
 
 
@@ -130,6 +143,55 @@ def clock_of(name, precharge, directions):
     if not found or directions.get(found.group(2)) != "input":
         raise CharError(f"{name}: precharge {precharge!r} is not an input pin or its negation")
     return Clock(found.group(2), 0 if found.group(1) else 1)
+
+
+# FLIP-FLOPS
+
+FF_KEYS = ("state", "clocked_on", "next_state", "clear")
+NAME = re.compile(r"[A-Za-z_]\w*")
+
+
+def names(expression):
+    return set(NAME.findall(expression))
+
+
+def flip_flop(name, table, directions):
+    """The [ff] table of a definition, or the ff group of a kit cell's Liberty as a table."""
+    if not isinstance(table, dict):
+        raise CharError(f"{name}: [ff] is not a table")
+    unknown = sorted(set(table) - set(FF_KEYS))
+    if unknown:
+        raise CharError(f"{name}: [ff] key {unknown[0]} is not read")
+    for key in FF_KEYS[:3]:
+        if key not in table:
+            raise CharError(f"{name}: [ff] has no {key}")
+    state = table["state"]
+    if (not isinstance(state, list) or len(state) != 2 or not all(isinstance(v, str) and NAME.fullmatch(v) for v in state)
+            or state[0] == state[1] or set(state) & set(directions)):
+        raise CharError(f"{name}: [ff] state {state!r} is not two names apart from the pins")
+    clock = table["clocked_on"]
+    if directions.get(clock) != "input":
+        raise CharError(f"{name}: [ff] clocked_on {clock!r} is not an input pin")
+    inputs = {pin for pin, direction in directions.items() if direction == "input"}
+    for key, known in (("next_state", inputs | set(state)), ("clear", inputs)):
+        expression = table.get(key, "")
+        if not isinstance(expression, str) or key == "next_state" and not expression.strip():
+            raise CharError(f"{name}: [ff] {key} {expression!r} is not a function")
+        if names(expression) - known or clock in names(expression):
+            raise CharError(f"{name}: [ff] {key} {expression!r} names a pin that is not a data input")
+        if expression:
+            evaluate(expression, {pin: 0 for pin in known})
+    return FlipFlop(tuple(state), clock, table["next_state"], table.get("clear", ""))
+
+
+def stored_in(name, functions, directions, ff):
+    """Each output's function names only inputs and, in a flip-flop, its state."""
+    known = {pin for pin, direction in directions.items() if direction == "input"} | set(ff.state if ff else ())
+    for pin, function in functions.items():
+        unknown = sorted(names(function) - known)
+        if unknown:
+            raise CharError(f"{name}: function {function!r} of {pin} names {unknown[0]}, which is neither an input "
+                            f"nor the state of an [ff] table")
 
 
 # FUNCTIONS

@@ -1,18 +1,22 @@
 import argparse
+import functools
 import itertools
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from jedom import definition as definitions
+from jedom import liberty
 from jedom.cdl import CdlError, subcircuit
 from jedom.char import cell as cells
 from jedom.char.cell import CellSpec
 from jedom.char.spice import CharError, Runner
 from jedom.definition import DefinitionError
+from jedom.liberty import LibertyError
 
 KIT_CDL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 # The clock sits at its precharge level, then moves to evaluation where a state asks for it.
 # Inputs hold their levels from the start, as a legal domino input does.
@@ -20,6 +24,13 @@ PRECHARGE_NS = 2.0
 EDGE_NS = 0.05
 EVALUATE_NS = 2.0
 STEP_NS = 0.01
+
+# A flip-flop takes its value on the rising clock edge, the clock falls again where the state
+# parks it low, and only then do the other inputs move to their parked levels.
+CAPTURE_NS = 1.0
+RELEASE_NS = 2.0
+PARK_NS = 3.0
+SETTLE_NS = 2.0
 
 # An operating point can settle where the cell never goes, such as a dynamic node low with
 # its tree off. An output further than this share of VDD from its function's level stops the run.
@@ -31,10 +42,13 @@ class State:
     levels: dict
     clock: str = ""
     precharge_level: int = 0
+    stored: dict = field(default_factory=dict)
+    held: dict = field(default_factory=dict)
+    loading: dict = field(default_factory=dict)
 
     @property
     def when(self):
-        return "&".join(pin if value else f"!{pin}" for pin, value in self.levels.items())
+        return "&".join(pin if value else f"!{pin}" for pin, value in {**self.levels, **self.held}.items())
 
     @property
     def evaluates(self):
@@ -45,6 +59,8 @@ class State:
 
 def states(spec):
     """Every input combination; a precharged cell takes the others with the clock at each level, precharge first."""
+    if spec.ff:
+        return flop_states(spec)
     if spec.clock is None:
         return [State(dict(zip(spec.inputs, values))) for values in itertools.product((0, 1), repeat=len(spec.inputs))]
     clock, precharge_level = spec.clock.pin, spec.clock.precharge
@@ -55,6 +71,40 @@ def states(spec):
             chosen = {**dict(zip(others, values)), clock: level}
             found.append(State({pin: chosen[pin] for pin in spec.inputs}, clock, precharge_level))
     return found
+
+
+def flop_states(spec):
+    """Clock low, then high, over every level of the other inputs and each stored value that the clear allows.
+
+    A cleared state first loads the other value, so that the clear itself brings the cell there.
+    """
+    ff = spec.ff
+    others = [pin for pin in spec.inputs if pin != ff.clock]
+    found = []
+    for level in (0, 1):
+        for values in itertools.product((0, 1), repeat=len(others)):
+            levels = {ff.clock: level, **dict(zip(others, values))}
+            cleared = bool(ff.clear) and cells.evaluate(ff.clear, levels)
+            for value in (0,) if cleared else (0, 1):
+                stored = {ff.state[0]: value, ff.state[1]: 1 - value}
+                held = {pin: cells.evaluate(spec.functions[pin], {**levels, **stored}) for pin in spec.outputs}
+                found.append(State(levels, stored=stored, held=held,
+                                   loading=loading(spec, 1 - value if cleared else value)))
+    return found
+
+
+def loading(spec, value):
+    """The first levels of the inputs other than the clock that load the value on an edge, whatever the cell holds."""
+    ff = spec.ff
+    others = [pin for pin in spec.inputs if pin != ff.clock]
+    for values in itertools.product((0, 1), repeat=len(others)):
+        levels = dict(zip(others, values))
+        if ff.clear and cells.evaluate(ff.clear, levels):
+            continue
+        if all(cells.evaluate(ff.next_state, {**levels, ff.state[0]: held, ff.state[1]: 1 - held}) == value
+               for held in (0, 1)):
+            return levels
+    raise CharError(f"{spec.name}: no levels of {', '.join(others)} load {ff.state[0]} = {value} on a {ff.clock} edge")
 
 
 # NETLIST
@@ -111,11 +161,25 @@ def nodes(index, outer, inner):
     return [f"v({net(index, port)})" for port in outer] + [f"v(xs{index}.{name.lower()})" for name in inner]
 
 
+def pwl(points, vdd):
+    return "PWL(" + " ".join(f"{time:g}n {vdd * level:g}" for time, level in points) + ")"
+
+
+def loaded(spec, state, pin):
+    """A flip-flop input from loading to parked, as (ns, level) points."""
+    if pin == spec.ff.clock:
+        points = [(0, 0), (CAPTURE_NS, 0), (CAPTURE_NS + EDGE_NS, 1)]
+        return points if state.levels[pin] else points + [(RELEASE_NS, 1), (RELEASE_NS + EDGE_NS, 0)]
+    return [(0, state.loading[pin]), (PARK_NS, state.loading[pin]), (PARK_NS + EDGE_NS, state.levels[pin])]
+
+
 def copy(spec, index, state, vdd, ports, stepped):
     lines = [f"Vs{index}_vdd {net(index, 'VDD')} 0 {vdd:g}", f"Vs{index}_vss {net(index, 'VSS')} 0 0"]
     for pin in spec.inputs:
         level = vdd * state.levels[pin]
-        if stepped and pin == state.clock and state.evaluates:
+        if stepped and spec.ff:
+            lines.append(f"Vs{index}_{pin.lower()} {net(index, pin)} 0 {pwl(loaded(spec, state, pin), vdd)}")
+        elif stepped and pin == state.clock and state.evaluates:
             start = vdd * state.precharge_level
             lines.append(f"Vs{index}_{pin.lower()} {net(index, pin)} 0 PWL(0 {start:g} {PRECHARGE_NS:g}n {start:g} "
                          f"{PRECHARGE_NS + EDGE_NS:g}n {level:g})")
@@ -125,9 +189,15 @@ def copy(spec, index, state, vdd, ports, stepped):
     return lines
 
 
+def duration(spec, found):
+    if spec.ff:
+        return PARK_NS + EDGE_NS + SETTLE_NS
+    return PRECHARGE_NS + (EDGE_NS + EVALUATE_NS if any(state.evaluates for state in found) else 0)
+
+
 def transient_deck(spec, found, vdd, head, ports, outer, inner):
-    """Precharge, then evaluate where a state asks for it; measures every node at the end."""
-    stop = PRECHARGE_NS + (EDGE_NS + EVALUATE_NS if any(state.evaluates for state in found) else 0)
+    """Precharge and evaluate, or load a flip-flop and park it; measures every node at the end."""
+    stop = duration(spec, found)
     lines = [head(f"{spec.name} leakage, transient to every state")]
     measures = []
     for index, state in enumerate(found):
@@ -173,16 +243,14 @@ def measure(spec, netlist, vdd, head, runner, label):
     results = []
     for index, state in enumerate(found):
         for number, pin in enumerate(spec.outputs):
-            if pin not in spec.functions:
-                continue
             level = values[f"s{index}_output{number}"]
-            expected = vdd * cells.evaluate(spec.functions[pin], state.levels)
+            expected = vdd * cells.evaluate(spec.functions[pin], {**state.levels, **state.stored})
             if abs(level - expected) > OUTPUT_MARGIN * vdd:
                 raise CharError(f"{spec.name}: state {state.when} settles with {pin} at {level:.3g} V "
                                 f"where its function gives {expected:g} V")
         supply, driven = values[f"s{index}_supply"] * 1e12, values[f"s{index}_input"] * 1e12
-        results.append({"when": state.when, "state": state.levels, "supply_pw": supply, "input_pw": driven,
-                        "power_pw": supply + driven})
+        results.append({"when": state.when, "state": {**state.levels, **state.stored}, "supply_pw": supply,
+                        "input_pw": driven, "power_pw": supply + driven})
     return results
 
 
@@ -207,15 +275,41 @@ def ratio(ours, kit):
 
 # THE LEAKAGE BENCH
 
+@functools.cache
+def kit_liberty(root):
+    try:
+        return liberty.read(Path(root) / KIT_LIBERTY)
+    except LibertyError as error:
+        raise CharError(str(error)) from None
+
+
 def kit_spec(name, root):
-    """A kit cell's signal ports and directions from the kit's CDL."""
+    """A kit cell's signal ports and directions from the kit's CDL, its functions and ff group from the kit's Liberty."""
     try:
         ports, directions = definitions.pininfo(Path(root) / KIT_CDL, name)
     except DefinitionError as error:
         raise CharError(str(error)) from None
+    try:
+        found = liberty.find_cell(kit_liberty(root), name)
+        group = liberty.only(found, "ff") if found.get_groups("ff") else None
+    except LibertyError as error:
+        raise CharError(f"{name}: {error}") from None
     signals = [port for port in ports if port not in cells.SUPPLIES]
-    return CellSpec(name=name, ports=signals, directions={port: directions[port] for port in signals},
-                    functions={}, arcs=[], slews=[], loads=[])
+    directions = {port: directions[port] for port in signals}
+
+    written = {str(pin.args[0]): liberty.text(pin, "function") for pin in found.get_groups("pin")}
+    functions = {pin: written.get(pin) for pin in signals if directions[pin] == "output"}
+    missing = [pin for pin, function in functions.items() if not function]
+    if missing:
+        raise CharError(f"{name}: the kit's Liberty gives output {missing[0]} no function")
+    ff = None
+    if group is not None:
+        table = {"state": [str(arg) for arg in group.args],
+                 **{attribute.name: liberty.text(group, attribute.name) for attribute in group.attributes}}
+        ff = cells.flip_flop(name, table, directions)
+    cells.stored_in(name, functions, directions, ff)
+    return CellSpec(name=name, ports=signals, directions=directions, functions=functions, arcs=[], slews=[], loads=[],
+                    ff=ff)
 
 
 def environment(name):

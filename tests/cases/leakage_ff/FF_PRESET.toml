@@ -1,0 +1,17 @@
+class = "core"
+ports = [
+  { name = "D", direction = "input" },
+  { name = "CLK", direction = "input" },
+  { name = "RN", direction = "input" },
+  { name = "Q", direction = "output", function = "IQ" },
+  { name = "QN", direction = "output", function = "IQN" },
+  { name = "VDD", direction = "inout", use = "power" },
+  { name = "VSS", direction = "inout", use = "ground" },
+]
+
+[ff]
+state = ["IQ", "IQN"]
+clocked_on = "CLK"
+next_state = "D"
+clear = "!RN"
+preset = "!D"
