@@ -33,6 +33,84 @@ def delays(library, name):
     return paths
 
 
+# FLIP-FLOPS
+
+def level_pin(text):
+    """An [ff] clear or preset as (pin, active level)."""
+    text = text.strip()
+    return (text[1:].strip(), 0) if text.startswith("!") else (text, 1)
+
+
+def first_entry(group, kind):
+    return f"{liberty.read_table(group, kind)[2][0][0]:.4f}"
+
+
+def edge_word(active):
+    return "posedge" if active else "negedge"
+
+
+def state_lines(definition):
+    """The stored state, its complement and the always block, from the definition's [ff] table."""
+    ff = definition.data["ff"]
+    state, complement = ff["state"]
+    clock = ff["clocked_on"]
+    events, actions = [f"posedge {clock}"], []
+    for kind, value in (("clear", "1'b0"), ("preset", "1'b1")):
+        if kind in ff:
+            pin, active = level_pin(ff[kind])
+            events.append(f"{edge_word(active)} {pin}")
+            actions.append((f"{'' if active else '!'}{pin}", value))
+    lines = [f"  reg {state};", f"  wire {complement};", f"  always @({' or '.join(events)})"]
+    for index, (condition, value) in enumerate(actions):
+        lines.append(f"    {'if' if index == 0 else 'else if'} ({condition}) {state} <= {value};")
+    lines.append(f"    {'else ' if actions else ''}{state} <= {expression(ff['next_state'])};")
+    lines.append(f"  assign {complement} = ~{state};")
+    return lines
+
+
+def timing_checks(library, definition):
+    """Edge paths, timing checks and widths of a flip-flop from the first entry of each typical table."""
+    ff = definition.data["ff"]
+    clock = ff["clocked_on"]
+    cell = liberty.find_cell(library, definition.name)
+    asynchronous = dict(level_pin(ff[kind]) for kind in ("clear", "preset") if kind in ff)
+    lines = []
+    for pin in cell.get_groups("pin"):
+        name = str(pin.args[0])
+        for timing in pin.get_groups("timing"):
+            related = liberty.text(timing, "related_pin")
+            kind = liberty.text(timing, "timing_type")
+            if kind == "rising_edge":
+                # Edge paths carry no polarity, which Yosys's specify reader refuses.
+                values = ", ".join(first_entry(timing, table) for table in ("cell_rise", "cell_fall"))
+                lines.append(f"    (posedge {clock} => ({name} : {expression(ff['next_state'])})) = ({values});")
+            elif kind in ("clear", "preset") and related in asynchronous:
+                table, target = ("cell_fall", "1'b0") if kind == "clear" else ("cell_rise", "1'b1")
+                edge = edge_word(asynchronous[related])
+                lines.append(f"    ({edge} {related} => ({name} : {target})) = ({first_entry(timing, table)});")
+            elif kind in CHECKS:
+                for table, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                    if timing.get_groups(table):
+                        lines.append(CHECKS[kind].format(data=f"{edge} {name}", clock=f"posedge {related}",
+                                                         limit=first_entry(timing, table)))
+            else:
+                raise LibertyError(f"{definition.name}: timing type {kind} of {name} has no Verilog form")
+        for attribute, edge in (("min_pulse_width_high", "posedge"), ("min_pulse_width_low", "negedge")):
+            if pin.get(attribute) is not None:
+                lines.append(f"    $width({edge} {name}, {float(pin[attribute]):.4f});")
+    return lines
+
+
+# Timing checks by Liberty timing type. $recovery and $removal both take the
+# asynchronous pin's release as their reference event and the clock edge as their data event.
+CHECKS = {
+    "setup_rising": "    $setup({data}, {clock}, {limit});",
+    "hold_rising": "    $hold({clock}, {data}, {limit});",
+    "recovery_rising": "    $recovery({data}, {clock}, {limit});",
+    "removal_rising": "    $removal({data}, {clock}, {limit});",
+}
+
+
 def module(definition, library, source):
     """A behavioural model: ports, directions and functions from the definition, delays from Liberty."""
     signals = definition.signals
@@ -41,8 +119,14 @@ def module(definition, library, source):
              "`timescale 1ns/1ps", "`default_nettype none", "", "`celldefine",
              f"module {definition.name} ({', '.join(port.name for port in signals)});"]
     lines += [f"  {port.direction} wire {port.name};" for port in signals]
+    sequential = "ff" in definition.data
+    if sequential:
+        lines += state_lines(definition)
     lines += [f"  assign {name} = {expression(definition.functions[name])};" for name in definition.outputs]
-    paths = delays(library, definition.name) if definition.outputs else []
+    if sequential:
+        paths = timing_checks(library, definition)
+    else:
+        paths = delays(library, definition.name) if definition.outputs else []
     if paths:
         lines += ["", "  specify"] + paths + ["  endspecify"]
     lines += ["endmodule", "`endcelldefine", "", "`default_nettype wire", ""]

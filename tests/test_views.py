@@ -75,6 +75,19 @@ def test_verilog_wraps_the_module_as_the_field_does(name):
     assert lines[-2:] == ["`endcelldefine", "`default_nettype wire"]
 
 
+CHECKS = {"setup_rising": r"\$setup\(\s*{edge}\s+{pin}\s*,\s*posedge\s+{related}\s*,\s*([^)]+)\)",
+          "hold_rising": r"\$hold\(\s*posedge\s+{related}\s*,\s*{edge}\s+{pin}\s*,\s*([^)]+)\)",
+          "recovery_rising": r"\$recovery\(\s*{edge}\s+{pin}\s*,\s*posedge\s+{related}\s*,\s*([^)]+)\)",
+          "removal_rising": r"\$removal\(\s*{edge}\s+{pin}\s*,\s*posedge\s+{related}\s*,\s*([^)]+)\)"}
+
+
+def path_pattern(related, output, kind):
+    """A specify path as the writer spells it: a flip-flop's edge paths name their edge and data source."""
+    if kind in ("rising_edge", "clear", "preset"):
+        return rf"\(\s*(?:pos|neg)edge\s+{related}\s*=>\s*\(\s*{output}\s*:[^)]*\)\s*\)\s*=\s*\(([^)]+)\)"
+    return rf"\(\s*{related}\s*[-+]?=>\s*{output}\s*\)\s*=\s*\(([^)]+)\)"
+
+
 @pytest.mark.parametrize("name", [name for name in CELLS if definitions.load(name).outputs])
 def test_verilog_delay_is_the_first_typical_table_entry(name, typical):
     model = (ROOT / "cells" / name / f"{name}.v").read_text()
@@ -83,7 +96,15 @@ def test_verilog_delay_is_the_first_typical_table_entry(name, typical):
         output = pin.args[0]
         for timing in pin.get_groups("timing"):
             related = liberty.text(timing, "related_pin")
-            found = re.search(rf"\(\s*{related}\s*[-+]?=>\s*{output}\s*\)\s*=\s*\(([^)]+)\)", model)
+            kind = liberty.text(timing, "timing_type")
+            if kind in CHECKS:
+                for table, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                    if timing.get_groups(table):
+                        found = re.search(CHECKS[kind].format(edge=edge, pin=output, related=related), model)
+                        assert found, f"no {kind} check of {edge} {output}"
+                        assert float(found.group(1)) == pytest.approx(liberty.read_table(timing, table)[2][0][0], abs=0.00005)
+                continue
+            found = re.search(path_pattern(related, output, kind), model)
             assert found, f"no specify path from {related} to {output}"
             kinds = [kind for kind in ("cell_rise", "cell_fall") if timing.get_groups(kind)]
             delays = [float(value) for value in found.group(1).split(",")]

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from jedom.char import cell as cells
-from jedom.char import combinational, domino
+from jedom.char import combinational, domino, sequential
 from jedom.char.spice import CharError, Runner, corners
 
 
@@ -13,6 +13,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jedom.char")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--definitions", default=None, help="folder of cell folders; cells/ by default")
     parser.add_argument("--out", default="build/char")
     parser.add_argument("--corner", action="append", help="corner name; all corners of the limits by default")
     args = parser.parse_args(argv)
@@ -23,12 +24,15 @@ def main(argv=None):
     out = Path(args.out)
     runner = Runner(out / "work")
     for name in args.cells:
-        spec = cells.load(name)
+        spec = cells.load(name, Path(args.definitions) / name if args.definitions else None)
         netlist = Path(args.extracted) / f"{name}.spice"
         if not netlist.is_file():
             raise CharError(f"{name}: extracted netlist {netlist} is missing")
         for corner in chosen:
-            result = combinational.characterise(spec, corner, netlist, runner)
+            if spec.ff:
+                result = sequential.characterise(spec, corner, netlist, runner)
+            else:
+                result = combinational.characterise(spec, corner, netlist, runner)
             if spec.clock:
                 result.update(domino.characterise(spec, corner, netlist, runner))
             path = out / corner.name / f"{name}.json"

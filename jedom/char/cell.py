@@ -11,6 +11,8 @@ SENSES = ("positive_unate", "negative_unate")
 SUPPLIES = ("VDD", "VSS")
 EDGES = ("rise", "fall")
 LEVELS = ("low", "high")
+FF_KEYS = {"state", "clocked_on", "next_state", "clear", "preset"}
+NAME = r"[A-Za-z_]\w*"
 
 
 @dataclass
@@ -26,6 +28,22 @@ class Clock:
     """The clock pin of a dynamic cell and the level at which it precharges."""
     pin: str
     precharge: int
+
+
+@dataclass(frozen=True)
+class FlipFlop:
+    """The [ff] table: state names, the rising-edge clock, the data pins of next_state,
+    and the asynchronous pins as (pin, active level)."""
+    state: tuple
+    clock: str
+    next_state: str
+    data: tuple
+    clear: tuple = None
+    preset: tuple = None
+
+    @property
+    def asynchronous(self):
+        return [pin for pin in (self.clear, self.preset) if pin]
 
 
 @dataclass
@@ -44,6 +62,10 @@ class CellSpec:
     nodes: dict = field(default_factory=dict)
     widths: list = field(default_factory=list)
     input_rule: dict = field(default_factory=dict)
+    ff: FlipFlop = None
+    async_slews: list = field(default_factory=list)
+    async_loads: list = field(default_factory=list)
+    constraint_slews: list = field(default_factory=list)
 
     @property
     def inputs(self):
@@ -104,14 +126,26 @@ def load(name, folder=None):
         raise CharError(f"{name}: a precharged cell names its dynamic and inner nodes")
 
     index = data.get("index", {})
+    ff = flip_flop_of(name, data.get("ff"), directions, definition.functions)
+    if ff and (arcs or clock or widths or rule):
+        raise CharError(f"{name}: a flip-flop takes its arcs and widths from [ff], not from arc, width, precharge or input_rule")
+    three = {}
+    wanted = [("constraint_slew_ns", "constraint slew")] if ff else []
+    if ff and ff.asynchronous:
+        wanted += [("async_slew_ns", "asynchronous slew"), ("async_load_pf", "asynchronous load")]
+    for key, what in wanted:
+        three[key] = _ascending(name, index.get(key), what)
+        if len(three[key]) != 3:
+            raise CharError(f"{name}: {what} index has {len(three[key])} points where a 3 by 3 table needs 3")
+    timed = bool(arcs or ff)
     return CellSpec(
         name=name,
         ports=[port.name for port in definition.signals],
         directions=directions,
         functions=definition.functions,
         arcs=arcs,
-        slews=_ascending(name, index.get("slew_ns"), "slew") if arcs else [],
-        loads=_ascending(name, index.get("load_pf"), "load") if arcs else [],
+        slews=_ascending(name, index.get("slew_ns"), "slew") if timed else [],
+        loads=_ascending(name, index.get("load_pf"), "load") if timed else [],
         footprint=definition.footprint,
         settle_ns_per_pf=float(data.get("settle_ns_per_pf", 40.0)),
         drive_kohm=float(data.get("drive_kohm", 1.5)),
@@ -119,6 +153,10 @@ def load(name, folder=None):
         nodes=nodes,
         widths=widths,
         input_rule=rule,
+        ff=ff,
+        async_slews=three.get("async_slew_ns", []),
+        async_loads=three.get("async_load_pf", []),
+        constraint_slews=three.get("constraint_slew_ns", []),
     )
 
 
@@ -130,6 +168,55 @@ def clock_of(name, precharge, directions):
     if not found or directions.get(found.group(2)) != "input":
         raise CharError(f"{name}: precharge {precharge!r} is not an input pin or its negation")
     return Clock(found.group(2), 0 if found.group(1) else 1)
+
+
+def _level_pin(name, key, text, directions):
+    """An asynchronous pin of [ff] as (pin, active level): "!RN" is active low."""
+    found = re.fullmatch(rf"\s*(!?)\s*({NAME})\s*", text) if isinstance(text, str) else None
+    if not found or directions.get(found.group(2)) != "input":
+        raise CharError(f"{name}: [ff] {key} {text!r} is not an input pin or its negation")
+    return found.group(2), 0 if found.group(1) else 1
+
+
+def flip_flop_of(name, entry, directions, functions):
+    """The [ff] table of a definition, or None where it has none."""
+    if entry is None:
+        return None
+    if not isinstance(entry, dict):
+        raise CharError(f"{name}: [ff] is not a table")
+    unknown = sorted(set(entry) - FF_KEYS)
+    if unknown:
+        raise CharError(f"{name}: [ff] has an unknown key {unknown[0]}")
+    state = entry.get("state")
+    if (not isinstance(state, list) or len(state) != 2 or len(set(state)) != 2
+            or not all(isinstance(s, str) and re.fullmatch(NAME, s) for s in state)):
+        raise CharError(f"{name}: [ff] state must name two state variables")
+    if any(s in directions for s in state):
+        raise CharError(f"{name}: [ff] state {state} reuses a pin name")
+    clock = entry.get("clocked_on")
+    if not isinstance(clock, str) or directions.get(clock) != "input":
+        raise CharError(f"{name}: [ff] clocked_on {clock!r} is not an input pin; only rising-edge flip-flops are characterised")
+    next_state = entry.get("next_state")
+    if not isinstance(next_state, str) or not next_state.strip():
+        raise CharError(f"{name}: [ff] has no next_state")
+    used = re.findall(NAME, next_state)
+    strange = [word for word in used if word not in directions and word not in state]
+    if strange:
+        raise CharError(f"{name}: [ff] next_state {next_state!r} names {strange[0]}, which is no input or state")
+    data = tuple(dict.fromkeys(word for word in used if word in directions))
+    if clock in data or any(directions[pin] != "input" for pin in data):
+        raise CharError(f"{name}: [ff] next_state {next_state!r} must read data inputs only")
+    clear = _level_pin(name, "clear", entry["clear"], directions) if "clear" in entry else None
+    preset = _level_pin(name, "preset", entry["preset"], directions) if "preset" in entry else None
+    if clear and preset:
+        raise CharError(f"{name}: [ff] with both clear and preset is not characterised yet")
+    for pin in (clear, preset):
+        if pin and (pin[0] == clock or pin[0] in data):
+            raise CharError(f"{name}: [ff] asynchronous pin {pin[0]} is also the clock or a data pin")
+    for output in (pin for pin, direction in directions.items() if direction == "output"):
+        if functions.get(output) not in state:
+            raise CharError(f"{name}: output {output} of a flip-flop has function {functions.get(output)!r}, not {state[0]} or {state[1]}")
+    return FlipFlop(tuple(state), clock, next_state, data, clear, preset)
 
 
 # FUNCTIONS

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from dataclasses import dataclass
 
@@ -20,10 +21,13 @@ SETUP_BRACKET_PS = 1024
 # The setup of an input rule is searched at both ends of the data slew range.
 SETUP_SEARCHES = 2
 
-# CPU seconds of one transient run, user and system, the higher of two readings of
-# build/char/cost.json from `.ci/run` on a clean clone under taskset -c 0,1, on the
-# extracted STA_X_X_IN1_X2 at three corners.
-MEASURED_CPU_S = {"STA_X_X_IN1_X2": 0.31}
+# CPU seconds of one transient run, user and system. The inverter's is the higher of two
+# readings of build/char/cost.json from `.ci/run` on a clean clone under taskset -c 0,1, on
+# the extracted STA_X_X_IN1_X2 at three corners. The flip-flop's is build/char/cost.json of
+# `python -m jedom.char STA_X_X_DFR_X1 --extracted build/schematic` at three corners with
+# JEDOM_WORKERS=2, on its schematic with the devices as subcircuits, because the layout is
+# not drawn yet; its searches run up to six copies of the cell in one deck.
+MEASURED_CPU_S = {"STA_X_X_IN1_X2": 0.31, "STA_X_X_DFR_X1": 2.98}
 
 
 @dataclass(frozen=True)
@@ -88,6 +92,16 @@ PLANNED = {
 
 def from_definition(definition):
     data = definition.data
+    ff = data.get("ff")
+    if ff:
+        # One 7 by 7 table set for the clock, whose runs serve both outputs. Each asynchronous
+        # pin has its 3 by 3 arcs, recovery and removal and one pulse width; the data pins of
+        # next_state have setup and hold; the clock has a width at each level.
+        asynchronous = sum(1 for kind in ("clear", "preset") if kind in ff)
+        data_pins = {word for word in re.findall(r"[A-Za-z_]\w*", ff.get("next_state", ""))
+                     if word in definition.inputs}
+        return Plan(arcs=1, async_arcs=asynchronous, constrained=len(data_pins) + asynchronous,
+                    widths=2 + asynchronous, leakage=1)
     return Plan(arcs=len(data.get("arc", [])), widths=len(data.get("width", [])),
                 rules=1 if data.get("input_rule") else 0, leakage=1 if definition.outputs else 0)
 
@@ -108,9 +122,10 @@ def main(cells=None):
     total = library_runs(library_plan)
     for name, plan in library_plan.items():
         print(f"{name:18} {CORNERS * cell_runs(plan):6d}")
-    cost = MEASURED_CPU_S["STA_X_X_IN1_X2"]
     print(f"{'library':18} {total:6d} of {BUDGET_RUNS}")
-    print(f"at {cost} CPU s a run (the inverter): {total * cost / 60:.0f} CPU minutes")
+    for name, kind in (("STA_X_X_IN1_X2", "the inverter"), ("STA_X_X_DFR_X1", "the flip-flop")):
+        cost = MEASURED_CPU_S[name]
+        print(f"at {cost} CPU s a run ({kind}): {total * cost / 60:.0f} CPU minutes")
     return 0 if total <= BUDGET_RUNS else 1
 
 

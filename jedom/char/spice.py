@@ -150,6 +150,7 @@ class Runner:
     def run(self, jobs):
         """jobs: (name, deck, measure names[, names that may fail]); returns the measured values in order."""
         jobs = list(jobs)
-        self.count += sum(1 for job in jobs if transient(job[1]))
+        with self.lock:
+            self.count += sum(1 for job in jobs if transient(job[1]))
         with ThreadPoolExecutor(self.workers) as pool:
             return list(pool.map(self._run, jobs))

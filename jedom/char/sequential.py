@@ -1,0 +1,820 @@
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+from jedom.char import leakage as leakages
+from jedom.char import plan
+from jedom.char.combinational import REFERENCE, node, pwl, ramp, step
+from jedom.char.spice import TRIP_HIGH, TRIP_LOW, TRIP_MIDDLE, CharError, header
+
+# Shares of VDD and of the relaxed delay within which an output counts as correct
+RAIL_BAND = 0.1
+DELAY_BAND = 0.1
+
+RESOLUTION_NS = plan.RESOLUTION_PS / 1000
+FIRST_BRACKET_NS = plan.FIRST_BRACKET_PS / 1000
+SEEDED_BRACKET_NS = plan.SEEDED_BRACKET_PS / 1000
+WIDTH_BRACKET_NS = plan.WIDTH_BRACKET_PS / 1000
+
+# A constraint's first bracket starts 0.4 ns on its failing side of the clock edge, where
+# every constraint of these flip-flops fails, and spans the wide bracket from there.
+FIRST_LOW_NS = -0.4
+
+# Every copy starts with a sharp reset pulse, so its stored state is known.
+RESET_END_NS = 0.1
+RESET_EDGE_NS = 0.02
+START_NS = 0.3
+
+# Relaxed data settles this long before the clock edge starts to move.
+RELAXED_NS = 1.0
+SETTLE_NS = 0.5
+GAP_NS = 0.1
+CHARGE_NS = 0.5
+
+# Runs end a little after their last measurement, which a rounded stop time would miss.
+TAIL_NS = 0.01
+
+
+# SEARCH
+
+def least_passing(low, high, seeded=False, resolution=RESOLUTION_NS, what="search"):
+    """Least passing value between low and high, to the resolution, as a generator: it
+    yields each value to run and is sent whether that value passed.
+
+    Both ends are run once. A wide bracket with an end on the wrong side stops the search.
+    A seeded bracket that misses the answer doubles its span away from the failed end,
+    up to the wide bracket's span, and stops past that.
+    """
+    span = high - low
+    if (yield low):
+        if not seeded:
+            raise CharError(f"{what} passes at the low end of its bracket, {low:.4g} ns")
+        passed = True
+        while passed:
+            span *= 2
+            if span > FIRST_BRACKET_NS + 1e-12:
+                raise CharError(f"{what} still passes at {low:.4g} ns, below its seeded bracket")
+            low, high = low - span, low
+            passed = yield low
+    elif not (yield high):
+        if not seeded:
+            raise CharError(f"{what} fails at the high end of its bracket, {high:.4g} ns")
+        passed = False
+        while not passed:
+            span *= 2
+            if span > FIRST_BRACKET_NS + 1e-12:
+                raise CharError(f"{what} still fails at {high:.4g} ns, above its seeded bracket")
+            low, high = high, high + span
+            passed = yield high
+    while high - low > resolution + 1e-12:
+        middle = (low + high) / 2
+        if (yield middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def together(searches, run):
+    """Steps every search at once: run takes {name: value} and returns {name: passed}.
+    Returns {name: result}; a search that finishes early drops out of later runs."""
+    pending, results = {}, {}
+    for name, search in searches.items():
+        pending[name] = next(search)
+    while pending:
+        passed = run(dict(pending))
+        for name in list(pending):
+            try:
+                pending[name] = searches[name].send(passed[name])
+            except StopIteration as done:
+                results[name] = done.value
+                del pending[name]
+    return results
+
+
+def bisect(passes, low, high, seeded=False, resolution=RESOLUTION_NS, what="search"):
+    """One search on its own, for a pass function of one value."""
+    found = together({"only": least_passing(low, high, seeded, resolution, what)},
+                     lambda values: {"only": passes(values["only"])})
+    return found["only"]
+
+
+def worst(values, what):
+    """The largest of named values as (name, value); a missing value stops with what was asked."""
+    missing = [name for name, value in values.items() if value is None]
+    if not values or missing:
+        raise CharError(f"{what}: no value for {missing[0] if missing else 'any case'}")
+    name = max(values, key=values.get)
+    return name, values[name]
+
+
+# PASS CRITERIA
+
+def within(value, target, band):
+    return value is not None and abs(value - target) <= band * abs(target)
+
+
+def capture_passes(measured, relaxed, vdd, levels):
+    """Every output ends at its level and crosses within the delay band of the relaxed capture.
+
+    measured and relaxed hold PIN_delay (s, None where the output never crossed) and
+    PIN_end (V) for each output; levels gives each output's expected level, 0 or 1.
+    """
+    for pin, level in levels.items():
+        if abs(measured[f"{pin}_end"] - level * vdd) > RAIL_BAND * vdd:
+            return False
+        if not within(measured[f"{pin}_delay"], relaxed[f"{pin}_delay"], DELAY_BAND):
+            return False
+    return True
+
+
+def steady_passes(measured, vdd, levels):
+    """Every output stays within its band of its level: PIN_peak is its furthest excursion."""
+    return all(abs(measured[f"{pin}_peak"] - level * vdd) <= RAIL_BAND * vdd for pin, level in levels.items())
+
+
+# WAVEFORMS
+
+def edge(start, duration, before, after):
+    return [(start, before), (start + duration, after)]
+
+
+def pulse(start, duration, width, rest, active):
+    """A pulse from rest to active and back whose 50% points lie width apart; one shorter
+    than its ramp is a triangle that turns back before reaching the rail."""
+    if width >= duration:
+        return [(start, rest), (start + duration, active), (start + width, active), (start + width + duration, rest)]
+    peak = (width + duration) / 2
+    top = rest + (active - rest) * peak / duration
+    return [(start, rest), (start + peak, top), (start + 2 * peak, rest)]
+
+
+def waveform(points, vdd):
+    """PWL points in ns and logic levels, from time zero."""
+    first = [(0, points[0][1])] if points[0][0] > 0 else []
+    return [(time, level * vdd) for time, level in first + points]
+
+
+# DECKS
+# A deck holds copies of the cell, each with its own supply, sources and loads, so
+# several cases of one search step share a run and each copy's energy stays its own.
+
+@dataclass
+class Copy:
+    name: str
+    levels: dict
+    waves: dict = field(default_factory=dict)
+    load: float = 0.0
+
+
+class Deck:
+    def __init__(self, spec, corner, netlist, title):
+        self.spec, self.corner, self.netlist, self.title = spec, corner, netlist, title
+        self.copies, self.lines, self.measures, self.optional = [], [], [], []
+
+    def net(self, copy, pin):
+        return f"{node(pin)}_{copy.name}"
+
+    def add(self, copy):
+        self.copies.append(copy)
+
+    def measure(self, name, text, optional=False):
+        self.lines.append(f".meas tran {name} {text}")
+        self.measures.append(name)
+        if optional:
+            self.optional.append(name)
+
+    def text(self, stop, time_step):
+        spec, vdd = self.spec, self.corner.vdd
+        lines = [header(self.title, self.corner, self.netlist), "Vvss vss 0 0"]
+        for copy in self.copies:
+            lines.append(f"Vvdd_{copy.name} vdd_{copy.name} 0 {vdd:g}")
+            for pin in spec.inputs:
+                source = pwl(waveform(copy.waves[pin], vdd)) if pin in copy.waves else f"{copy.levels[pin] * vdd:g}"
+                lines.append(f"V{node(pin)}_{copy.name} {self.net(copy, pin)} 0 {source}")
+            nets = " ".join(self.net(copy, pin) for pin in spec.ports)
+            lines.append(f"X{copy.name} {nets} vdd_{copy.name} vss {spec.name}")
+            lines += [f"C{node(pin)}_{copy.name} {self.net(copy, pin)} 0 {copy.load:g}p" for pin in spec.outputs]
+        lines.append(f".tran {time_step:.4g}n {stop + TAIL_NS:.6g}n 0 {time_step:.4g}n")
+        return "\n".join(lines + self.lines + [".end", ""])
+
+    def job(self, label, stop, time_step):
+        return (label, self.text(stop, time_step), self.measures, self.optional)
+
+
+def settle(spec, duration, load):
+    """Time for an output to settle after an input ramp of the given duration starts."""
+    return 2 * duration + SETTLE_NS + spec.settle_ns_per_pf * load
+
+
+def search_step(duration):
+    """Largest time step of a search run. A search decides on a 10% delay band to 2 ps,
+    which a 2 ps step resolves to well under a picosecond."""
+    return min(max(duration / 10, RESOLUTION_NS), 0.02)
+
+
+def levels_of(spec, state):
+    """Each output's level for a stored state of the first state variable."""
+    return {pin: state if spec.functions[pin] == spec.ff.state[0] else 1 - state for pin in spec.outputs}
+
+
+def sense(level):
+    return "rise" if level else "fall"
+
+
+def crossing_measures(deck, copy, levels, start, stop):
+    """The last crossing of each output in its expected direction, and its level at the end."""
+    middle = TRIP_MIDDLE * deck.corner.vdd
+    for pin, level in levels.items():
+        net = deck.net(copy, pin)
+        deck.measure(f"{copy.name}_{node(pin)}_at", f"when v({net})={middle:g} {sense(level)}=last "
+                     f"from={start:.6g}n to={stop:.6g}n", optional=True)
+        deck.measure(f"{copy.name}_{node(pin)}_end", f"find v({net}) at={stop:.6g}n")
+
+
+def peak_measures(deck, copy, levels, start, stop):
+    """Each output's furthest excursion from its expected level."""
+    for pin, level in levels.items():
+        kind = "min" if level else "max"
+        deck.measure(f"{copy.name}_{node(pin)}_peak", f"{kind} v({deck.net(copy, pin)}) from={start:.6g}n to={stop:.6g}n")
+
+
+def captured(values, copy, levels, reference_ns):
+    """A copy's outputs as capture_passes reads them, with delays from the reference edge's 50% point."""
+    found = {}
+    for pin in levels:
+        time = values[f"{copy}_{node(pin)}_at"]
+        found[f"{node(pin)}_delay"] = None if time is None else time - reference_ns * 1e-9
+        found[f"{node(pin)}_end"] = values[f"{copy}_{node(pin)}_end"]
+    return found
+
+
+def relaxed_capture(values, copy, levels, reference_ns, what):
+    found = captured(values, copy, levels, reference_ns)
+    late = [pin for pin in levels if found[f"{node(pin)}_delay"] is None or found[f"{node(pin)}_delay"] <= 0]
+    if late:
+        raise CharError(f"{what}: the relaxed capture never moved {late[0]}")
+    return found
+
+
+def forced_state(spec):
+    """The state that the asynchronous pin forces, 0 for a clear and 1 for a preset."""
+    if not spec.ff.asynchronous:
+        raise CharError(f"{spec.name}: a flip-flop without a clear or preset is not characterised yet")
+    if spec.ff.next_state.strip() != spec.ff.data[0]:
+        raise CharError(f"{spec.name}: next_state {spec.ff.next_state!r} is not a single data pin, "
+                        "which is all that is characterised yet")
+    return 0 if spec.ff.clear else 1
+
+
+def start_up(spec):
+    """The asynchronous pin's pulse that opens every run, as (pin, waveform)."""
+    pin, active = spec.ff.asynchronous[0]
+    return pin, edge(RESET_END_NS, RESET_EDGE_NS, active, 1 - active)
+
+
+def label(spec, corner, *parts):
+    return ".".join([spec.name, corner.name, *(f"{part:g}" if isinstance(part, float) else str(part) for part in parts)])
+
+
+# CLOCK TO OUTPUT ARCS
+
+def arc_deck(spec, corner, netlist, slew, load):
+    """One run: the clock captures the opposite of the forced state, then the forced state,
+    with data changed while the clock is low and settled long before each edge. Each
+    window runs from one rising clock edge to the next and holds one capture, one clock
+    fall and one data change, so the two windows differ only in their output edges."""
+    vdd, clock, data = corner.vdd, spec.ff.clock, spec.ff.data[0]
+    state = forced_state(spec)
+    duration, data_duration = ramp(slew), ramp(spec.slews[0])
+    high = duration + settle(spec, duration, load)
+    first = START_NS
+    change = first + high + duration + GAP_NS
+    period = change + data_duration + RELAXED_NS - first
+    second, stop = first + period, first + 2 * period
+
+    deck = Deck(spec, corner, netlist, f"{spec.name} {clock} to outputs, slew {slew} ns, load {load} pF, {corner.name}")
+    pin, reset = start_up(spec)
+    waves = {clock: pulse(first, duration, high, 0, 1) + pulse(second, duration, high, 0, 1),
+             data: edge(change, data_duration, 1 - state, state) + edge(change + period, data_duration, state, 1 - state),
+             pin: reset}
+    copy = Copy("arc", {}, waves, load)
+    deck.add(copy)
+
+    middle, low, top = TRIP_MIDDLE * vdd, TRIP_LOW * vdd, TRIP_HIGH * vdd
+    clock_net = deck.net(copy, clock)
+    windows = {"first": (first, second), "second": (second, stop)}
+    captures = {"first": 1 - state, "second": state}
+    for which, (begin, end) in windows.items():
+        for out, level in levels_of(spec, captures[which]).items():
+            net, direction = deck.net(copy, out), sense(level)
+            start, finish = (low, top) if level else (top, low)
+            after = f"td={begin:.6g}n"
+            deck.measure(f"{which}_{node(out)}_delay", f"trig v({clock_net}) val={middle:g} rise=1 {after} "
+                         f"targ v({net}) val={middle:g} {direction}=1 {after}")
+            deck.measure(f"{which}_{node(out)}_slew", f"trig v({net}) val={start:g} {direction}=1 {after} "
+                         f"targ v({net}) val={finish:g} {direction}=1 {after}")
+        deck.measure(f"{which}_supply", f"integ i(vvdd_arc) from={begin:.6g}n to={end:.6g}n")
+    deck.measure("clock_rise_charge", f"integ i(v{node(clock)}_arc) from={first:.6g}n to={first + high:.6g}n")
+    deck.measure("clock_fall_charge", f"integ i(v{node(clock)}_arc) from={first + high:.6g}n to={change:.6g}n")
+    return deck.job(label(spec, corner, node(clock), slew, load), stop, step(spec, duration, load)), windows, captures
+
+
+def energy(values, which, vdd, load, window, leakage_pw):
+    """Internal energy of a window in J: supply charge less the CV2 of the load that one
+    output charges and less the cell's mean leakage over the window."""
+    begin, end = window
+    return -values[f"{which}_supply"] * vdd - load * 1e-12 * vdd * vdd - leakage_pw * 1e-12 * (end - begin) * 1e-9
+
+
+def mean_leakage(states):
+    """Mean leakage of the states in pW; none where the leakage module gave no states."""
+    return sum(item["power_pw"] for item in states) / len(states) if states else 0.0
+
+
+def clock_arcs(spec, corner, netlist, runner, leakage_pw):
+    vdd = corner.vdd
+    points = [(i, j) for i in range(len(spec.slews)) for j in range(len(spec.loads))]
+    built = [arc_deck(spec, corner, netlist, spec.slews[i], spec.loads[j]) for i, j in points]
+    results = runner.run(job for job, _, _ in built)
+
+    shape = [[0.0] * len(spec.loads) for _ in spec.slews]
+    kinds = ("cell_rise", "rise_transition", "rise_power", "cell_fall", "fall_transition", "fall_power")
+    tables = {pin: {kind: [row[:] for row in shape] for kind in kinds} for pin in spec.outputs}
+    for (i, j), values, (_, windows, captures) in zip(points, results, built):
+        load = spec.loads[j]
+        for which, state in captures.items():
+            levels = levels_of(spec, state)
+            # Q and QN switch in one event, so each output carries an equal share of its energy.
+            share = energy(values, which, vdd, load, windows[which], leakage_pw) / len(levels)
+            for pin, level in levels.items():
+                delay, slew = values[f"{which}_{node(pin)}_delay"], values[f"{which}_{node(pin)}_slew"]
+                if delay <= 0 or slew <= 0:
+                    raise CharError(f"{spec.name} {spec.ff.clock} to {pin} at {corner.name}: non-positive delay "
+                                    f"or slew at slew {spec.slews[i]}, load {load}")
+                direction = sense(level)
+                tables[pin][f"cell_{direction}"][i][j] = delay * 1e9
+                tables[pin][f"{direction}_transition"][i][j] = slew * 1e9
+                tables[pin][f"{direction}_power"][i][j] = share * 1e12
+
+    charges = results[points.index(REFERENCE)]
+    capacitance = {"rise": abs(charges["clock_rise_charge"]) / vdd * 1e12,
+                   "fall": abs(charges["clock_fall_charge"]) / vdd * 1e12}
+    arcs = [{"related": spec.ff.clock, "pin": pin, "type": "rising_edge", "sense": "non_unate",
+             "edges": ["rise", "fall"], **tables[pin]} for pin in spec.outputs]
+    return arcs, capacitance
+
+
+# ASYNCHRONOUS ARCS
+
+SIDE_STATES = [(clock, data) for clock in (0, 1) for data in (0, 1)]
+
+
+def side_name(clock, data):
+    return f"c{clock}d{data}"
+
+
+def async_deck(spec, corner, netlist, slew, load):
+    """One copy for each clock and data level: the outputs hold the opposite of the forced
+    state, then the asynchronous pin asserts with the given slew and later releases."""
+    clock, data = spec.ff.clock, spec.ff.data[0]
+    pin, active = spec.ff.asynchronous[0]
+    state = forced_state(spec)
+    duration, sharp = ramp(slew), ramp(spec.slews[0])
+    held = sharp + settle(spec, sharp, load)
+    change = START_NS + held + sharp + GAP_NS
+    assert_at = change + sharp + RELAXED_NS
+    release = assert_at + duration + settle(spec, duration, load)
+    stop = release + duration + settle(spec, duration, load)
+
+    deck = Deck(spec, corner, netlist, f"{spec.name} {pin} to outputs, slew {slew} ns, load {load} pF, {corner.name}")
+    _, reset = start_up(spec)
+    for clock_level, data_level in SIDE_STATES:
+        clock_wave = pulse(START_NS, sharp, held, 0, 1) if not clock_level else edge(START_NS, sharp, 0, 1)
+        data_wave = edge(change, sharp, 1 - state, data_level) if data_level != 1 - state else [(0, 1 - state)]
+        waves = {clock: clock_wave, data: data_wave,
+                 pin: reset + edge(assert_at, duration, 1 - active, active) + edge(release, duration, active, 1 - active)}
+        deck.add(Copy(side_name(clock_level, data_level), {}, waves, load))
+
+    vdd = corner.vdd
+    middle, low, top = TRIP_MIDDLE * vdd, TRIP_LOW * vdd, TRIP_HIGH * vdd
+    asserting = sense(active)
+    after = f"td={assert_at:.6g}n"
+    for copy in deck.copies:
+        for out, level in levels_of(spec, state).items():
+            net, direction = deck.net(copy, out), sense(level)
+            start, finish = (low, top) if level else (top, low)
+            deck.measure(f"{copy.name}_{node(out)}_delay", f"trig v({deck.net(copy, pin)}) val={middle:g} "
+                         f"{asserting}=1 {after} targ v({net}) val={middle:g} {direction}=1 {after}")
+            deck.measure(f"{copy.name}_{node(out)}_slew", f"trig v({net}) val={start:g} {direction}=1 {after} "
+                         f"targ v({net}) val={finish:g} {direction}=1 {after}")
+        deck.measure(f"{copy.name}_supply", f"integ i(vvdd_{copy.name}) from={assert_at:.6g}n to={release:.6g}n")
+        deck.measure(f"{copy.name}_assert_charge",
+                     f"integ i(v{node(pin)}_{copy.name}) from={assert_at:.6g}n to={release:.6g}n")
+        deck.measure(f"{copy.name}_release_charge",
+                     f"integ i(v{node(pin)}_{copy.name}) from={release:.6g}n to={stop:.6g}n")
+    job = deck.job(label(spec, corner, node(pin), slew, load), stop, step(spec, duration, load))
+    return job, (assert_at, release)
+
+
+def async_arcs(spec, corner, netlist, runner, leakage_pw):
+    """3 by 3 tables of the asynchronous pin to each output, each entry from the slowest side state."""
+    vdd = corner.vdd
+    pin, active = spec.ff.asynchronous[0]
+    state = forced_state(spec)
+    slews, loads = spec.async_slews, spec.async_loads
+    points = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
+    built = [async_deck(spec, corner, netlist, slews[i], loads[j]) for i, j in points]
+    results = runner.run(job for job, _ in built)
+    sides = [side_name(*side) for side in SIDE_STATES]
+
+    arcs = []
+    for out, level in levels_of(spec, state).items():
+        direction = sense(level)
+        tables = {kind: [[0.0] * len(loads) for _ in slews]
+                  for kind in (f"cell_{direction}", f"{direction}_transition", f"{direction}_power")}
+        slowest = [[""] * len(loads) for _ in slews]
+        for (i, j), values, (_, window) in zip(points, results, built):
+            what = f"{spec.name} {pin} to {out} at {corner.name}, slew {slews[i]}, load {loads[j]}"
+            side, delay = worst({name: values[f"{name}_{node(out)}_delay"] for name in sides}, what)
+            slew = values[f"{side}_{node(out)}_slew"]
+            if delay <= 0 or slew <= 0:
+                raise CharError(f"{what}: non-positive delay or slew")
+            share = energy(values, side, vdd, loads[j], window, leakage_pw) / len(spec.outputs)
+            tables[f"cell_{direction}"][i][j] = delay * 1e9
+            tables[f"{direction}_transition"][i][j] = slew * 1e9
+            tables[f"{direction}_power"][i][j] = share * 1e12
+            slowest[i][j] = side
+        arcs.append({"related": pin, "pin": out, "type": "preset" if level else "clear",
+                     "sense": "positive_unate" if level == active else "negative_unate", "edges": [direction],
+                     "slews": slews, "loads": loads, "side_states": slowest, **tables})
+
+    charges = results[points.index((1, 1))]
+    capacitance = {}
+    for edge_name, kind in ((sense(active), "assert"), (sense(1 - active), "release")):
+        found = {side: abs(charges[f"{side}_{kind}_charge"]) / vdd * 1e12 for side in sides}
+        capacitance[edge_name] = worst(found, f"{spec.name} {pin} capacitance")[1]
+    return arcs, capacitance
+
+
+# CONSTRAINTS
+# Each search step is one run that holds a copy for every case still searching and a
+# relaxed copy for each captured level, at the same slews and load.
+
+DATA_CASES = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+ASYNC_CASES = ("recovery", "removal")
+
+
+def relaxed_name(level):
+    return f"relaxed{level}"
+
+
+def data_captures(case):
+    """The level that a data case captures: a setup case captures its new level, a hold case its old one."""
+    kind, direction = case.split("_")
+    new = 1 if direction == "rise" else 0
+    return new if kind == "setup" else 1 - new
+
+
+def data_deck(spec, corner, netlist, data_slew, clock_slew, load, values, relaxed=True):
+    """The clock captures twice. Before the second edge each relaxed copy's data moves long
+    before it, a setup case's data moves its value before the edge's 50% point and a hold
+    case's data moves its value after it, away from the level that the edge must capture."""
+    clock, data = spec.ff.clock, spec.ff.data[0]
+    clock_duration, data_duration = ramp(clock_slew), ramp(data_slew)
+    high = clock_duration + settle(spec, clock_duration, load)
+    quiet = START_NS + high + clock_duration + GAP_NS
+    relaxed_done = quiet + data_duration
+    second = relaxed_done + RELAXED_NS
+    for case, value in values.items():
+        if case.startswith("setup"):
+            second = max(second, quiet + value + (data_duration - clock_duration) / 2)
+        else:
+            second = max(second, relaxed_done + GAP_NS - value + (data_duration - clock_duration) / 2)
+    middle = second + clock_duration / 2
+    late = max([0.0] + [value if case.startswith("hold") else -value for case, value in values.items()])
+    stop = middle + late + data_duration + settle(spec, clock_duration, load)
+
+    deck = Deck(spec, corner, netlist, f"{spec.name} {data} setup and hold, data slew {data_slew} ns, "
+                f"clock slew {clock_slew} ns, load {load} pF, {corner.name}")
+    pin, reset = start_up(spec)
+    clock_wave = pulse(START_NS, clock_duration, high, 0, 1) + edge(second, clock_duration, 0, 1)
+    captures = {}
+    for level in (1, 0) if relaxed else ():
+        data_wave = edge(quiet, data_duration, 1 - level, level)
+        deck.add(Copy(relaxed_name(level), {}, {clock: clock_wave, data: data_wave, pin: reset}, load))
+        captures[relaxed_name(level)] = level
+    for case, value in values.items():
+        level = data_captures(case)
+        if case.startswith("setup"):
+            data_wave = edge(middle - value - data_duration / 2, data_duration, 1 - level, level)
+        else:
+            data_wave = edge(quiet, data_duration, 1 - level, level) + \
+                edge(middle + value - data_duration / 2, data_duration, level, 1 - level)
+        deck.add(Copy(case, {}, {clock: clock_wave, data: data_wave, pin: reset}, load))
+        captures[case] = level
+    for copy in deck.copies:
+        crossing_measures(deck, copy, levels_of(spec, captures[copy.name]), second, stop)
+    for level in (1, 0) if relaxed else ():
+        name = relaxed_name(level)
+        deck.measure(f"{name}_charge", f"integ i(v{node(data)}_{name}) from={quiet:.6g}n "
+                     f"to={relaxed_done + CHARGE_NS:.6g}n")
+    return deck.text(stop, search_step(min(clock_duration, data_duration))), deck.measures, deck.optional, captures, middle
+
+
+def async_constraint_deck(spec, corner, netlist, pin_slew, clock_slew, load, values, relaxed=True):
+    """The asynchronous pin holds the forced state from the start and releases before one
+    clock edge: long before it in the relaxed copy, the recovery case's value before its
+    50% point and the removal case's value after it. The data pin holds the other state."""
+    clock, data = spec.ff.clock, spec.ff.data[0]
+    pin, active = spec.ff.asynchronous[0]
+    state = forced_state(spec)
+    clock_duration, pin_duration = ramp(clock_slew), ramp(pin_slew)
+    second = START_NS + pin_duration + RELAXED_NS
+    for case, value in values.items():
+        ahead = value if case == "recovery" else -value
+        second = max(second, START_NS + ahead + (pin_duration - clock_duration) / 2)
+    middle = second + clock_duration / 2
+    late = max([0.0] + [value if case == "removal" else -value for case, value in values.items()])
+    stop = middle + late + pin_duration + settle(spec, clock_duration, load)
+
+    deck = Deck(spec, corner, netlist, f"{spec.name} {pin} recovery and removal, {pin} slew {pin_slew} ns, "
+                f"clock slew {clock_slew} ns, load {load} pF, {corner.name}")
+    clock_wave = edge(second, clock_duration, 0, 1)
+    releases = {relaxed_name(1 - state): START_NS} if relaxed else {}
+    releases.update({case: middle - value - pin_duration / 2 if case == "recovery" else middle + value - pin_duration / 2
+                     for case, value in values.items()})
+    for name, release in releases.items():
+        deck.add(Copy(name, {data: 1 - state}, {clock: clock_wave, pin: edge(release, pin_duration, active, 1 - active)}, load))
+    for copy in deck.copies:
+        if copy.name == "removal":
+            peak_measures(deck, copy, levels_of(spec, state), second, stop)
+        else:
+            crossing_measures(deck, copy, levels_of(spec, 1 - state), second, stop)
+    captures = {name: (state if name == "removal" else 1 - state) for name in releases}
+    return deck.text(stop, search_step(min(clock_duration, pin_duration))), deck.measures, deck.optional, captures, middle
+
+
+def relaxed_captures(spec, values, captures, middle, what):
+    """The relaxed copies of a run as capture_passes reads them, by captured level."""
+    return {level: relaxed_capture(values, name, levels_of(spec, level), middle, what)
+            for name, level in captures.items() if name == relaxed_name(level)}
+
+
+def judge(spec, vdd, values, cases, captures, middle, relaxed):
+    """Whether each searched case passes, against the relaxed capture of the level it captures."""
+    passed = {}
+    for case in cases:
+        levels = levels_of(spec, captures[case])
+        if case == "removal":
+            peaks = {f"{node(pin)}_peak": values[f"{case}_{node(pin)}_peak"] for pin in levels}
+            passed[case] = steady_passes(peaks, vdd, names(levels))
+        else:
+            passed[case] = capture_passes(captured(values, case, levels, middle), relaxed[captures[case]],
+                                          vdd, names(levels))
+    return passed
+
+
+def constraint_point(spec, corner, netlist, runner, builder, cases, slews, seeds, tag):
+    """Searches every case at one table point side by side, the relaxed copies in the first
+    run only. seeds None starts from the wide bracket. Returns the results and the relaxed captures."""
+    constrained_slew, clock_slew = slews
+    load = spec.loads[0]
+    searches = {}
+    for case in cases:
+        if seeds is None:
+            low, high, seeded = FIRST_LOW_NS, FIRST_LOW_NS + FIRST_BRACKET_NS, False
+        else:
+            low, high, seeded = seeds[case] - SEEDED_BRACKET_NS / 2, seeds[case] + SEEDED_BRACKET_NS / 2, True
+        what = f"{spec.name} {case} at {corner.name}, slews {constrained_slew} and {clock_slew} ns"
+        searches[case] = least_passing(low, high, seeded, what=what)
+    relaxed, count = {}, [0]
+
+    def run(values):
+        first = not relaxed
+        count[0] += 1
+        text, measures, optional, captures, middle = builder(spec, corner, netlist, constrained_slew, clock_slew,
+                                                              load, values, relaxed=first)
+        name = label(spec, corner, tag, constrained_slew, clock_slew, count[0])
+        (measured,) = runner.run([(name, text, measures, optional)])
+        if first:
+            relaxed.update(relaxed_captures(spec, measured, captures, middle, name))
+            relaxed["charges"] = {key: value for key, value in measured.items() if key.endswith("_charge")}
+        return judge(spec, corner.vdd, measured, list(values), captures, middle, relaxed)
+
+    return together(searches, run), relaxed
+
+
+def seed_points(i, j):
+    """The points whose results seed point (i, j), the first point having none."""
+    if (i, j) == (0, 0):
+        return []
+    if i == 0:
+        return [(0, j - 1)]
+    if j == 0:
+        return [(i - 1, 0)]
+    return [(i, j - 1), (i - 1, j), (i - 1, j - 1)]
+
+
+def seeds_of(found, i, j, cases):
+    """The seed of a table point: along the first row or column its neighbour's result,
+    elsewhere the neighbour before it in the row moved by the step that the row above
+    took between the same columns."""
+    points = seed_points(i, j)
+    if len(points) == 1:
+        return found[points[0]]
+    before, above, corner = (found[point] for point in points)
+    return {case: before[case] + above[case] - corner[case] for case in cases}
+
+
+def constraint_table(spec, corner, netlist, runner, builder, cases, tag):
+    """3 by 3 tables by constrained slew (rows) and clock slew (columns). The first point
+    starts wide and every later one from its seed, as soon as the points it needs are done.
+    Returns the tables and the relaxed captures of every point."""
+    slews = spec.constraint_slews
+    points = [(i, j) for i in range(len(slews)) for j in range(len(slews))]
+    found, relaxed, futures = {}, {}, {}
+
+    def point(i, j):
+        for needed in seed_points(i, j):
+            futures[needed].result()
+        seeds = seeds_of(found, i, j, cases) if (i, j) != (0, 0) else None
+        found[(i, j)], relaxed[(i, j)] = constraint_point(spec, corner, netlist, runner, builder, cases,
+                                                          (slews[i], slews[j]), seeds, tag)
+
+    # Points are submitted in row order, so every point a seed needs is submitted before it.
+    with ThreadPoolExecutor(len(points)) as pool:
+        for i, j in points:
+            futures[(i, j)] = pool.submit(point, i, j)
+        for future in futures.values():
+            future.result()
+    tables = {case: [[found[(i, j)][case] for j in range(len(slews))] for i in range(len(slews))] for case in cases}
+    return tables, relaxed
+
+
+def names(levels):
+    return {node(pin): level for pin, level in levels.items()}
+
+
+# MINIMUM PULSE WIDTHS
+# Each width is one search whose cases run side by side: both captured levels for a clock
+# phase, and both clock levels for the asynchronous pin.
+
+def widths_of(spec):
+    """(pin, level) of every pulse width: the clock high and low, each asynchronous pin at its active level."""
+    return [(spec.ff.clock, "high"), (spec.ff.clock, "low")] + \
+        [(pin, "high" if active else "low") for pin, active in spec.ff.asynchronous]
+
+
+def width_slew(spec):
+    return spec.slews[0]
+
+
+def width_cases(spec, pin):
+    """A clock width's cases are named by the level they capture, an asynchronous width's by the clock level."""
+    kind = "capture" if pin == spec.ff.clock else "clock"
+    return [f"{kind}{value}" for value in (0, 1)]
+
+
+def width_deck(spec, corner, netlist, pin, level, values, relaxed=True):
+    """Cases named by their level are searched at the width given; relaxed copies hold the
+    same pulse for long. Returns the deck parts, the captured level and the 50% point of
+    the edge that each copy's delay runs from."""
+    clock, data = spec.ff.clock, spec.ff.data[0]
+    async_pin, active = spec.ff.asynchronous[0]
+    state = forced_state(spec)
+    load = spec.loads[0]
+    duration = ramp(width_slew(spec))
+    high = duration + settle(spec, duration, load)
+    long = RELAXED_NS + duration
+    widths = {**values, **({f"relaxed_{case}": long for case in width_cases(spec, pin)} if relaxed else {})}
+    _, reset = start_up(spec)
+    deck = Deck(spec, corner, netlist, f"{spec.name} {pin} {level} pulse width, {corner.name}")
+    captures, references, starts = {}, {}, {}
+
+    if pin == clock:
+        change = START_NS + high + duration + GAP_NS
+        for case, width in widths.items():
+            capture = int(case[-1])
+            data_wave = edge(change, duration, 1 - capture, capture)
+            if level == "high":
+                begin = change + duration + RELAXED_NS
+                clock_wave = pulse(START_NS, duration, high, 0, 1) + pulse(begin, duration, width, 0, 1)
+                references[case] = begin + duration / 2
+            else:
+                data_wave = edge(START_NS + high, duration, 1 - capture, capture)
+                begin = START_NS + high + duration + GAP_NS
+                clock_wave = edge(START_NS, duration, 0, 1) + pulse(begin, duration, width, 1, 0)
+                references[case] = begin + width + duration / 2
+            deck.add(Copy(case, {}, {clock: clock_wave, data: data_wave, async_pin: reset}, load))
+            captures[case], starts[case] = capture, begin
+    else:
+        begin = START_NS + high + duration + GAP_NS + RELAXED_NS
+        for case, width in widths.items():
+            clock_level = int(case[-1])
+            clock_wave = pulse(START_NS, duration, high, 0, 1) if not clock_level else edge(START_NS, duration, 0, 1)
+            pin_wave = reset + pulse(begin, duration, width, 1 - active, active)
+            deck.add(Copy(case, {data: 1 - state}, {clock: clock_wave, pin: pin_wave}, load))
+            captures[case], starts[case], references[case] = state, begin, begin + duration / 2
+
+    stop = max(starts[case] + width for case, width in widths.items()) + 2 * duration + settle(spec, duration, load)
+    for copy in deck.copies:
+        crossing_measures(deck, copy, levels_of(spec, captures[copy.name]), starts[copy.name], stop)
+    return deck.text(stop, search_step(duration)), deck.measures, deck.optional, captures, references
+
+
+def pulse_width(spec, corner, netlist, runner, pin, level):
+    """The least width at which every case passes, as the worst of the cases' searches."""
+    cases = width_cases(spec, pin)
+    searches = {case: least_passing(0.0, WIDTH_BRACKET_NS, what=f"{spec.name} {pin} {level} width {case} at {corner.name}")
+                for case in cases}
+    relaxed, count = {}, [0]
+
+    def run(values):
+        first = not relaxed
+        count[0] += 1
+        text, measures, optional, captures, references = width_deck(spec, corner, netlist, pin, level, values, first)
+        name = label(spec, corner, f"{node(pin)}_{level}", count[0])
+        (measured,) = runner.run([(name, text, measures, optional)])
+        if first:
+            for case in cases:
+                own = f"relaxed_{case}"
+                relaxed[case] = relaxed_capture(measured, own, levels_of(spec, captures[own]), references[own], name)
+        passed = {}
+        for case in values:
+            levels = levels_of(spec, captures[case])
+            passed[case] = capture_passes(captured(measured, case, levels, references[case]), relaxed[case],
+                                          corner.vdd, names(levels))
+        return passed
+
+    found = together(searches, run)
+    case, width = worst(found, f"{spec.name} {pin} {level} width")
+    return {"pin": pin, "level": level, "ns": width, "by_case": found, "worst_case": case}
+
+
+# THE WHOLE CELL
+
+def leakage(spec, corner, netlist, runner):
+    """Leakage states from the leakage module, called as the combinational characterisation
+    calls it. Where it refuses the cell, its reason is kept in their place."""
+    try:
+        return leakages.measure(spec, netlist, corner.vdd,
+                                lambda title: header(f"{title}, {corner.name}", corner, netlist),
+                                runner, f"{spec.name}.{corner.name}"), None
+    except CharError as error:
+        return [], str(error)
+
+
+def characterise(spec, corner, netlist, runner):
+    if spec.ff is None:
+        raise CharError(f"{spec.name}: no [ff] table")
+    forced_state(spec)
+    vdd = corner.vdd
+    async_pin = spec.ff.asynchronous[0][0]
+    data = spec.ff.data[0]
+
+    states, refusal = leakage(spec, corner, netlist, runner)
+    leakage_pw = mean_leakage(states)
+    with ThreadPoolExecutor(4 + len(widths_of(spec))) as pool:
+        clocked = pool.submit(clock_arcs, spec, corner, netlist, runner, leakage_pw)
+        resetting = pool.submit(async_arcs, spec, corner, netlist, runner, leakage_pw)
+        setups = pool.submit(constraint_table, spec, corner, netlist, runner, data_deck, DATA_CASES, node(data))
+        recoveries = pool.submit(constraint_table, spec, corner, netlist, runner, async_constraint_deck,
+                                 ASYNC_CASES, node(async_pin))
+        widths = [pool.submit(pulse_width, spec, corner, netlist, runner, pin, level) for pin, level in widths_of(spec)]
+        clock_tables, clock_capacitance = clocked.result()
+        async_tables, async_capacitance = resetting.result()
+        data_tables, data_relaxed = setups.result()
+        async_constraints, async_relaxed = recoveries.result()
+        width_results = [future.result() for future in widths]
+
+    middle = (1, 1)
+    charges = data_relaxed[middle]["charges"]
+    capacitance = {spec.ff.clock: clock_capacitance, async_pin: async_capacitance,
+                   data: {"rise": abs(charges["relaxed1_charge"]) / vdd * 1e12,
+                          "fall": abs(charges["relaxed0_charge"]) / vdd * 1e12}}
+    slews = spec.constraint_slews
+    constraints = [
+        {"pin": data, "related": spec.ff.clock, "type": "setup_rising", "slews": slews,
+         "rise_constraint": data_tables["setup_rise"], "fall_constraint": data_tables["setup_fall"]},
+        {"pin": data, "related": spec.ff.clock, "type": "hold_rising", "slews": slews,
+         "rise_constraint": data_tables["hold_rise"], "fall_constraint": data_tables["hold_fall"]},
+    ]
+    release = f"{sense(1 - spec.ff.asynchronous[0][1])}_constraint"
+    constraints += [
+        {"pin": async_pin, "related": spec.ff.clock, "type": "recovery_rising", "slews": slews,
+         release: async_constraints["recovery"]},
+        {"pin": async_pin, "related": spec.ff.clock, "type": "removal_rising", "slews": slews,
+         release: async_constraints["removal"]},
+    ]
+    relaxed = {f"{tag}.{i}{j}": {f"{level}_{key}": value for level, found in point.items() if level != "charges"
+                                 for key, value in found.items()}
+               for tag, table in ((node(data), data_relaxed), (node(async_pin), async_relaxed))
+               for (i, j), point in table.items()}
+    return {"cell": spec.name, "corner": corner.name, "vdd": vdd, "temp": corner.temp, "process": corner.process,
+            "netlist": str(netlist), "slews": spec.slews, "loads": spec.loads, "leakage": states, "leakage_refused": refusal, "energy_leakage_pw": leakage_pw,
+            "ff": {"state": list(spec.ff.state), "clocked_on": spec.ff.clock, "next_state": spec.ff.next_state,
+                   **({"clear": f"{'!' if not spec.ff.clear[1] else ''}{spec.ff.clear[0]}"} if spec.ff.clear else {}),
+                   **({"preset": f"{'!' if not spec.ff.preset[1] else ''}{spec.ff.preset[0]}"} if spec.ff.preset else {})},
+            "arcs": clock_tables + async_tables, "constraints": constraints, "widths": width_results,
+            "width_slew": width_slew(spec), "constraint_load": spec.loads[0], "relaxed_delays_s": relaxed,
+            "capacitance": capacitance}

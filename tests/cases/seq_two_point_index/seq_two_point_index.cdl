@@ -1,0 +1,3 @@
+.SUBCKT seq_two_point_index D CLK RN Q QN VDD VSS
+*.PININFO D:I CLK:I RN:I Q:O QN:O VDD:B VSS:B
+.ENDS

@@ -1,0 +1,471 @@
+import json
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from jedom import definition as definitions
+from jedom import liberty, verilog
+from jedom.char import cell as cells
+from jedom.char import plan, sequential
+from jedom.char.plan import Plan
+from jedom.char.spice import CharError, Runner, corners, parse
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+CELL = "STA_X_X_DFR_X1"
+TYPICAL = corners()[0]
+VDD = TYPICAL.vdd
+RESOLUTION = sequential.RESOLUTION_NS
+
+
+def load(name):
+    return cells.load(name, CASES / name)
+
+
+# SEARCH
+
+def run_search(search, passes):
+    calls = []
+
+    def step(values):
+        calls.append(values["only"])
+        return {"only": passes(values["only"])}
+
+    return sequential.together({"only": search}, step), calls
+
+
+def test_wide_bracket_lands_within_the_resolution_above_the_limit():
+    found, calls = run_search(sequential.least_passing(-0.4, 0.624), lambda value: value >= 0.0371)
+    assert 0.0371 <= found["only"] <= 0.0371 + RESOLUTION
+    assert len(calls) == plan.steps(plan.FIRST_BRACKET_PS)
+
+
+def test_seeded_bracket_that_holds_the_answer_takes_the_planned_runs():
+    found, calls = run_search(sequential.least_passing(0.030, 0.062, seeded=True), lambda value: value >= 0.0371)
+    assert 0.0371 <= found["only"] <= 0.0371 + RESOLUTION
+    assert len(calls) == plan.steps(plan.SEEDED_BRACKET_PS)
+
+
+@pytest.mark.parametrize("limit", [0.150, -0.100])
+def test_seeded_bracket_that_misses_the_answer_widens_and_finds_it(limit):
+    found, calls = run_search(sequential.least_passing(0.030, 0.062, seeded=True), lambda value: value >= limit)
+    assert limit <= found["only"] <= limit + RESOLUTION
+    assert found["only"] not in (0.030, 0.062)
+    assert len(calls) > plan.steps(plan.SEEDED_BRACKET_PS)
+
+
+@pytest.mark.parametrize("limit, message", [(3.0, "still fails at"), (-3.0, "still passes at")])
+def test_seeded_bracket_that_cannot_reach_the_answer_fails_rather_than_returning_an_end(limit, message):
+    with pytest.raises(CharError, match=message):
+        run_search(sequential.least_passing(0.030, 0.062, seeded=True), lambda value: value >= limit)
+
+
+@pytest.mark.parametrize("passes, message", [(lambda value: True, "passes at the low end"),
+                                             (lambda value: False, "fails at the high end")])
+def test_wide_bracket_with_an_end_on_the_wrong_side_fails(passes, message):
+    with pytest.raises(CharError, match=message):
+        sequential.bisect(passes, -0.4, 0.624)
+
+
+def test_searches_side_by_side_share_their_runs():
+    limits = {"setup": 0.0371, "hold": 0.0113}
+    runs = []
+
+    def step(values):
+        runs.append(dict(values))
+        return {name: value >= limits[name] for name, value in values.items()}
+
+    found = sequential.together({name: sequential.least_passing(0.0, 0.064) for name in limits}, step)
+    for name, limit in limits.items():
+        assert limit <= found[name] <= limit + RESOLUTION
+    assert len(runs) == plan.steps(64)
+
+
+def test_a_search_that_ends_early_drops_out_of_later_runs():
+    runs = []
+
+    def step(values):
+        runs.append(set(values))
+        return {name: value >= 0.01 for name, value in values.items()}
+
+    sequential.together({"wide": sequential.least_passing(0.0, 0.064),
+                         "narrow": sequential.least_passing(0.0, 0.016)}, step)
+    assert runs[0] == {"wide", "narrow"} and runs[-1] == {"wide"}
+
+
+# PASS CRITERION
+
+RELAXED = {"q_delay": 200e-12, "qn_delay": 250e-12}
+LEVELS = {"q": 1, "qn": 0}
+
+
+def capture(**changed):
+    values = {"q_delay": 200e-12, "qn_delay": 250e-12, "q_end": VDD, "qn_end": 0.0}
+    return {**values, **changed}
+
+
+@pytest.mark.parametrize("share, passes", [(1.09, True), (1.11, False), (0.91, True), (0.89, False)])
+@pytest.mark.parametrize("pin", ["q", "qn"])
+def test_delay_band_of_the_relaxed_capture(pin, share, passes):
+    measured = capture(**{f"{pin}_delay": RELAXED[f"{pin}_delay"] * share})
+    assert sequential.capture_passes(measured, RELAXED, VDD, LEVELS) == passes
+
+
+@pytest.mark.parametrize("changed", [
+    {"q_end": 0.9 * VDD - 1e-4},
+    {"qn_end": 0.1 * VDD + 1e-4},
+    {"q_delay": None},
+    {"qn_delay": None},
+])
+def test_capture_just_past_a_limit_fails(changed):
+    assert not sequential.capture_passes(capture(**changed), RELAXED, VDD, LEVELS)
+
+
+def test_capture_just_inside_the_rails_passes():
+    assert sequential.capture_passes(capture(q_end=0.9 * VDD + 1e-4, qn_end=0.1 * VDD - 1e-4), RELAXED, VDD, LEVELS)
+
+
+def test_a_late_output_at_the_right_level_fails():
+    # The bare final-value criterion would pass this point beside the metastable one.
+    assert not sequential.capture_passes(capture(q_delay=300e-12, qn_delay=380e-12), RELAXED, VDD, LEVELS)
+
+
+@pytest.mark.parametrize("q_peak, qn_peak, passes", [
+    (0.1 * VDD - 1e-4, 0.9 * VDD + 1e-4, True),
+    (0.1 * VDD + 1e-4, 0.9 * VDD + 1e-4, False),
+    (0.1 * VDD - 1e-4, 0.9 * VDD - 1e-4, False),
+])
+def test_steady_outputs_of_a_removal(q_peak, qn_peak, passes):
+    assert sequential.steady_passes({"q_peak": q_peak, "qn_peak": qn_peak}, VDD, {"q": 0, "qn": 1}) == passes
+
+
+# WORST CASE
+
+@pytest.mark.parametrize("values, expected", [
+    ({"c0d0": 4.68e-10, "c1d0": 3.44e-10}, ("c0d0", 4.68e-10)),
+    ({"c1d0": 3.44e-10, "c0d0": 4.68e-10}, ("c0d0", 4.68e-10)),
+    ({"capture0": 0.152, "capture1": 0.116}, ("capture0", 0.152)),
+    ({"capture1": 0.116, "capture0": 0.152}, ("capture0", 0.152)),
+])
+def test_worst_picks_the_largest_in_either_order(values, expected):
+    assert sequential.worst(values, "case") == expected
+
+
+@pytest.mark.parametrize("values", [{}, {"c0d0": 4.68e-10, "c1d0": None}])
+def test_worst_of_a_missing_value_fails(values):
+    with pytest.raises(CharError, match="case: no value"):
+        sequential.worst(values, "case")
+
+
+# MEASURES
+
+SEARCH_MEASURES = ["relaxed1_q_at", "relaxed1_q_end", "relaxed1_qn_at", "relaxed1_qn_end",
+                   "setup_rise_q_at", "setup_rise_q_end", "setup_rise_qn_at", "setup_rise_qn_end"]
+OPTIONAL = [name for name in SEARCH_MEASURES if name.endswith("_at")]
+CAPTURES = {"relaxed1": 1, "setup_rise": 1}
+
+
+@pytest.fixture
+def flop():
+    return load("seq_good")
+
+
+def judged(flop, log):
+    values = parse((CASES / log).read_text(), SEARCH_MEASURES, "search", OPTIONAL)
+    relaxed = sequential.relaxed_captures(flop, values, CAPTURES, 2.5, "search")
+    return sequential.judge(flop, VDD, values, ["setup_rise"], CAPTURES, 2.5, relaxed)
+
+
+def test_search_measures_are_read_and_judged(flop):
+    # 161.9 ps against 145.9 ps relaxed is 11% late
+    assert judged(flop, "seq_search.log") == {"setup_rise": False}
+
+
+def test_an_output_that_never_crossed_reads_as_a_failing_point(flop):
+    assert judged(flop, "seq_search_no_crossing.log") == {"setup_rise": False}
+
+
+def test_garbled_search_measure_stops(flop):
+    with pytest.raises(CharError, match="search: no value for setup_rise_q_end"):
+        judged(flop, "seq_search_garbled.log")
+
+
+def test_relaxed_capture_that_never_moved_stops(flop):
+    values = parse((CASES / "seq_search.log").read_text(), SEARCH_MEASURES, "search", OPTIONAL)
+    values["relaxed1_qn_at"] = None
+    with pytest.raises(CharError, match="relaxed capture never moved QN"):
+        sequential.relaxed_captures(flop, values, CAPTURES, 2.5, "search")
+
+
+# WAVEFORMS
+
+def crossings(points, level):
+    """50% crossing times of a PWL given as (ns, share of VDD)."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+@pytest.mark.parametrize("width", [0.3, 0.05, 0.0166])
+def test_pulse_50_percent_points_lie_its_width_apart(width):
+    for rest, active in ((0, 1), (1, 0)):
+        first, second = crossings(sequential.pulse(1.0, 0.1, width, rest, active), 0.5)
+        assert second - first == pytest.approx(width)
+        assert first == pytest.approx(1.05)
+
+
+def test_pulse_shorter_than_its_ramp_turns_back_below_the_rail():
+    points = sequential.pulse(1.0, 0.1, 0.05, 0, 1)
+    assert max(level for _, level in points) == pytest.approx(0.75)
+
+
+# CELL FILES
+
+@pytest.mark.parametrize("name, message", [
+    ("seq_unknown_key", r"\[ff\] has an unknown key enable"),
+    ("seq_falling_clock", "only rising-edge flip-flops"),
+    ("seq_foreign_state", "names SE, which is no input or state"),
+    ("seq_clear_and_preset", "both clear and preset"),
+    ("seq_output_function", "function '!IQ', not IQ or IQN"),
+    ("seq_two_point_index", "constraint slew index has 2 points"),
+    ("seq_no_constraint_index", "constraint slew index is not a list"),
+])
+def test_load_refuses(name, message):
+    with pytest.raises(CharError, match=message):
+        load(name)
+
+
+def test_flip_flop_definition_is_read(flop):
+    assert flop.ff == cells.FlipFlop(("IQ", "IQN"), "CLK", "D", ("D",), ("RN", 0), None)
+    assert sequential.widths_of(flop) == [("CLK", "high"), ("CLK", "low"), ("RN", "low")]
+    assert sequential.levels_of(flop, 1) == {"Q": 1, "QN": 0}
+
+
+def test_the_cell_definition_is_a_flip_flop():
+    spec = cells.load(CELL)
+    assert spec.ff.clear == ("RN", 0) and spec.outputs == ["Q", "QN"]
+    assert spec.loads[-1] == 0.3 and len(spec.constraint_slews) == 3
+
+
+def test_plan_counts_the_flip_flop_as_planned():
+    assert plan.from_definition(definitions.load(CELL)) == plan.PLANNED[CELL]
+    assert plan.from_definition(definitions.load("seq_good", CASES / "seq_good")) == \
+        Plan(arcs=1, async_arcs=1, constrained=2, widths=3, leakage=1)
+
+
+# VIEWS FROM A STAND-IN RESULT
+
+@pytest.fixture(scope="module")
+def flop_lib(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("views")
+    (folder / "char" / TYPICAL.name).mkdir(parents=True)
+    for corner in corners():
+        (folder / "char" / corner.name).mkdir(parents=True, exist_ok=True)
+        text = (CASES / "seq_good_result.json").read_text().replace("typ_1p20V_25C", corner.name)
+        (folder / "char" / corner.name / "seq_good.json").write_text(text)
+    (folder / "lef").mkdir()
+    (folder / "lef" / "seq_good.lef").write_text("MACRO seq_good\n  SIZE 11.52 BY 4.62 ;\nEND seq_good\n")
+    text = liberty.library(TYPICAL, ["seq_good"], folder / "char", folder / "lef", CASES)
+    (folder / "flop.lib").write_text(text)
+    return folder / "flop.lib"
+
+
+@pytest.fixture(scope="module")
+def flop_cell(flop_lib):
+    return liberty.find_cell(liberty.read(flop_lib), "seq_good")
+
+
+def test_liberty_ff_group_comes_from_the_definition(flop_cell):
+    group = liberty.only(flop_cell, "ff")
+    assert [str(arg) for arg in group.args] == ["IQ", "IQN"]
+    assert {key: liberty.text(group, key) for key in ("clocked_on", "next_state", "clear")} == \
+        {"clocked_on": "CLK", "next_state": "D", "clear": "!RN"}
+
+
+def timing_types(pin):
+    return sorted((liberty.text(t, "related_pin"), liberty.text(t, "timing_type"), liberty.text(t, "timing_sense"))
+                  for t in pin.get_groups("timing"))
+
+
+def test_liberty_arcs_and_senses(flop_cell):
+    q, qn = (liberty.only(flop_cell, "pin", name) for name in ("Q", "QN"))
+    assert timing_types(q) == [("CLK", "rising_edge", "non_unate"), ("RN", "clear", "positive_unate")]
+    assert timing_types(qn) == [("CLK", "rising_edge", "non_unate"), ("RN", "preset", "negative_unate")]
+    assert liberty.text(q, "function") == "IQ" and liberty.text(qn, "function") == "IQN"
+
+
+def test_liberty_constraints_widths_and_clock(flop_cell):
+    pins = {name: liberty.only(flop_cell, "pin", name) for name in ("D", "CLK", "RN")}
+    assert timing_types(pins["D"]) == [("CLK", "hold_rising", None), ("CLK", "setup_rising", None)]
+    assert timing_types(pins["RN"]) == [("CLK", "recovery_rising", None), ("CLK", "removal_rising", None)]
+    assert str(pins["CLK"]["clock"]) == "true"
+    assert float(pins["CLK"]["min_pulse_width_high"]) == 0.152
+    assert float(pins["CLK"]["min_pulse_width_low"]) == 0.086
+    assert float(pins["RN"]["min_pulse_width_low"]) == 0.296
+    setup = next(t for t in pins["D"].get_groups("timing") if liberty.text(t, "timing_type") == "setup_rising")
+    slews, related, values = liberty.read_table(setup, "fall_constraint")
+    assert slews == related == [0.01, 0.08, 0.4] and values[0][0] == 0.026
+
+
+def test_reset_table_carries_its_own_indices(flop_cell):
+    clear = next(t for t in liberty.only(flop_cell, "pin", "Q").get_groups("timing")
+                 if liberty.text(t, "timing_type") == "clear")
+    slews, loads, values = liberty.read_table(clear, "cell_fall")
+    assert slews == [0.01, 0.08, 0.4] and loads == [0.0005, 0.012, 0.07] and values[0][0] == 0.3
+    assert not clear.get_groups("cell_rise")
+
+
+def test_liberty_of_a_flip_flop_without_leakage_states_stops(tmp_path):
+    result = json.loads((CASES / "seq_good_result.json").read_text())
+    result.update(leakage=[], leakage_refused="function 'IQ' cannot be evaluated")
+    with pytest.raises(CharError, match="no leakage states at typ_1p20V_25C .function 'IQ' cannot be evaluated"):
+        liberty.flip_flop_group(load("seq_good"), result, 1.0)
+
+
+def test_verilog_model_of_a_flip_flop(flop_lib):
+    model = verilog.module(definitions.load("seq_good", CASES / "seq_good"), liberty.read(flop_lib), "flop.lib")
+    assert "  always @(posedge CLK or negedge RN)\n    if (!RN) IQ <= 1'b0;\n    else IQ <= D;" in model
+    assert "assign Q = IQ;" in model and "assign QN = IQN;" in model and "assign IQN = ~IQ;" in model
+    for line in ["(posedge CLK => (Q : D)) = (0.2000, 0.2100);",
+                 "(posedge CLK => (QN : D)) = (0.2500, 0.2600);",
+                 "(negedge RN => (Q : 1'b0)) = (0.3000);",
+                 "(negedge RN => (QN : 1'b1)) = (0.3100);",
+                 "$setup(posedge D, posedge CLK, 0.0200);",
+                 "$setup(negedge D, posedge CLK, 0.0260);",
+                 "$hold(posedge CLK, posedge D, 0.0300);",
+                 "$hold(posedge CLK, negedge D, 0.0220);",
+                 "$recovery(posedge RN, posedge CLK, 0.0040);",
+                 "$removal(posedge RN, posedge CLK, 0.0340);",
+                 "$width(posedge CLK, 0.1520);",
+                 "$width(negedge CLK, 0.0860);",
+                 "$width(negedge RN, 0.2960);"]:
+        assert line in model, line
+
+
+# SECOND SIMULATION
+# A sweep in a separate deck prints CLK to Q at every step, so the 10% point can be read
+# off and held to the characterised setup and hold at their first table point.
+
+EDGE_S = 2.00833e-9
+OFFSET_PS = 20
+
+
+def characterised(corner=TYPICAL.name):
+    path = ROOT / "build" / "char" / corner / f"{CELL}.json"
+    assert path.is_file(), f"{path} is missing; characterise {CELL} first"
+    return json.loads(path.read_text())
+
+
+def netlist(tmp_path):
+    """The extracted netlist where signoff has written one, else the schematic with its devices as subcircuits."""
+    extracted = ROOT / "build" / "extracted" / f"{CELL}.spice"
+    if extracted.is_file():
+        return extracted
+    text = (ROOT / "cells" / CELL / f"{CELL}.cdl").read_text()
+    path = tmp_path / f"{CELL}.spice"
+    path.write_text(re.sub(r"^M", "X", text, flags=re.M))
+    return path
+
+
+def sweep(tmp_path, name):
+    """Each step's value in ps with Q's and QN's delays in s (None where they never crossed) and end levels."""
+    path = netlist(tmp_path)
+    result = characterised()
+    assert Path(result["netlist"]).name == path.name and Path(result["netlist"]).parent.name == \
+        ("extracted" if path.parent.name == "extracted" else "schematic"), result["netlist"]
+    text = (CASES / f"{name}.sp").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$NETLIST", str(path))
+    steps = [int(word) for word in re.search(r"^foreach step (.*)$", text, re.M).group(1).split()]
+    measures = [f"{kind}_{step}" for step in steps for kind in ("q_at", "qn_at", "q_end", "qn_end")]
+    (values,) = Runner(tmp_path, workers=1).run([(name, text, measures, ["q_at", "qn_at"])])
+    found = {}
+    for step in steps:
+        delays = {pin: values[f"{pin}_at_{step}"] - EDGE_S if values[f"{pin}_at_{step}"] > 0 else None for pin in ("q", "qn")}
+        found[step - OFFSET_PS] = {"q_delay": delays["q"], "qn_delay": delays["qn"],
+                                   "q_end": values[f"q_end_{step}"], "qn_end": values[f"qn_end_{step}"]}
+    return found
+
+
+def least_passing_step(found, relaxed_ps, levels):
+    """The least swept value above which every step passes the characteriser's criterion."""
+    relaxed = found[relaxed_ps]
+    steps = sorted((value for value in found if value != relaxed_ps), reverse=True)
+    passing = None
+    for value in steps:
+        if not sequential.capture_passes(found[value], relaxed, VDD, levels):
+            break
+        passing = value
+    assert passing is not None and passing != steps[-1], "the sweep does not straddle the limit"
+    return passing / 1000
+
+
+def bare_window_step(found, relaxed_ps, levels):
+    """The least swept value above which Q and QN merely end at their levels."""
+    passing = None
+    for value in sorted((value for value in found if value != relaxed_ps), reverse=True):
+        if any(abs(found[value][f"{pin}_end"] - level * VDD) > 0.1 * VDD for pin, level in levels.items()):
+            break
+        passing = value
+    return passing / 1000
+
+
+def table_entry(kind, edge):
+    entry = next(e for e in characterised()["constraints"] if e["pin"] == "D" and e["type"] == kind)
+    return entry[f"{edge}_constraint"][0][0]
+
+
+@pytest.fixture(scope="module")
+def setup_sweep(tmp_path_factory):
+    return sweep(tmp_path_factory.mktemp("setup"), "dfr_setup_sweep")
+
+
+@pytest.fixture(scope="module")
+def hold_sweep(tmp_path_factory):
+    return sweep(tmp_path_factory.mktemp("hold"), "dfr_hold_sweep")
+
+
+def test_setup_of_a_rising_d_matches_the_sweep(setup_sweep):
+    swept = least_passing_step(setup_sweep, 1000, {"q": 1, "qn": 0})
+    assert table_entry("setup_rising", "rise") == pytest.approx(swept, abs=RESOLUTION + 0.0005)
+
+
+def test_hold_of_a_rising_d_matches_the_sweep(hold_sweep):
+    swept = least_passing_step(hold_sweep, 800, {"q": 0, "qn": 1})
+    assert table_entry("hold_rising", "rise") == pytest.approx(swept, abs=RESOLUTION + 0.0005)
+
+
+def test_bare_window_setup_lies_beside_the_metastable_point(setup_sweep):
+    # Q still ends high where its delay is far past the band, so a final-value search lands
+    # well short of the setup whose delay the tables assume.
+    bare = bare_window_step(setup_sweep, 1000, {"q": 1, "qn": 0})
+    assert bare < table_entry("setup_rising", "rise") - 0.010
+
+
+def test_seeds_follow_the_row_above_inside_the_table():
+    found = {(0, 0): {"s": 0.020}, (0, 1): {"s": -0.046}, (1, 0): {"s": 0.094}}
+    assert sequential.seeds_of(found, 0, 1, ["s"]) == {"s": 0.020}
+    assert sequential.seeds_of({(0, 0): {"s": 0.020}}, 1, 0, ["s"]) == {"s": 0.020}
+    assert sequential.seeds_of(found, 1, 1, ["s"])["s"] == pytest.approx(0.028)
+
+
+# ENERGY
+
+def test_energy_takes_the_load_and_the_leakage_out_of_the_supply_charge():
+    values = {"first_supply": -40e-15}
+    # 48 fJ from the supply, 14.4 fJ into 10 fF, 1e-4 fJ of 25 pW over 4 ns
+    found = sequential.energy(values, "first", 1.2, 0.01, (1.0, 5.0), 25.0)
+    assert found == pytest.approx(48e-15 - 14.4e-15 - 1e-19)
+
+
+@pytest.mark.parametrize("states, expected", [([], 0.0), ([{"power_pw": 60.0}, {"power_pw": 80.0}], 70.0)])
+def test_mean_leakage(states, expected):
+    assert sequential.mean_leakage(states) == expected
+
+
+@pytest.mark.parametrize("point, needed", [((0, 0), []), ((0, 2), [(0, 1)]), ((2, 0), [(1, 0)]),
+                                           ((2, 2), [(2, 1), (1, 2), (1, 1)])])
+def test_seed_points(point, needed):
+    assert sequential.seed_points(*point) == needed
