@@ -112,15 +112,22 @@ def ff_case(name):
     ("FF_NO_NEXT_STATE", r"FF_NO_NEXT_STATE: \[ff\] has no next_state"),
     ("FF_NO_TABLE", "function 'IQ' of Q names IQ, which is neither an input nor the state of an \\[ff\\] table"),
     ("FF_NOT_A_TABLE", r"\[ff\] is not a table"),
-    ("FF_PRESET", r"\[ff\] key preset is not read"),
+    ("FF_PRESET", r"\[ff\] with both clear and preset is not characterised yet"),
     ("FF_GARBLED_NEXT_STATE", "function 'D&' cannot be evaluated"),
     ("FF_NEGATED_CLOCK", r"\[ff\] clocked_on '!CLK' is not an input pin"),
-    ("FF_ONE_STATE", r"\[ff\] state \['IQ'\] is not two names apart from the pins"),
-    ("FF_CLEAR_ON_CLOCK", r"\[ff\] clear '!RN&CLK' names a pin that is not a data input"),
+    ("FF_ONE_STATE", r"\[ff\] state must name two state variables"),
+    ("FF_CLEAR_ON_CLOCK", r"\[ff\] clear '!RN&CLK' is not an input pin or its negation"),
 ])
 def test_unreadable_ff_table_fails(name, message):
     with pytest.raises(CharError, match=message):
         ff_case(name)
+
+
+def test_preset_state_stores_one_and_first_loads_zero():
+    found = {state.when: state for state in leakage.states(ff_case("FF_PRESET_ONLY"))}
+    assert len(found) == 12
+    preset = found["!CLK&!D&!RN&Q&!QN"]
+    assert preset.stored["IQ"] == 1 and preset.loading == {"D": 0, "RN": 1}
 
 
 def test_flip_flop_that_no_input_loads_fails():
@@ -282,7 +289,7 @@ def test_kit_cell_ports_come_from_the_kit():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("case_dfsr", r"case_dfsr: \[ff\] key clear_preset_var1 is not read"),
+    ("case_dfsr", r"case_dfsr: \[ff\] has an unknown key clear_preset_var1"),
     ("case_dfr_bare", "case_dfr_bare: the kit's Liberty gives output Q_N no function"),
     ("case_not_in_liberty", "case_not_in_liberty: 0 groups cell case_not_in_liberty"),
 ])

@@ -11,6 +11,8 @@ SENSES = ("positive_unate", "negative_unate")
 SUPPLIES = ("VDD", "VSS")
 EDGES = ("rise", "fall")
 LEVELS = ("low", "high")
+FF_KEYS = {"state", "clocked_on", "next_state", "clear", "preset"}
+NAME = r"[A-Za-z_]\w*"
 
 
 @dataclass
@@ -30,11 +32,25 @@ class Clock:
 
 @dataclass(frozen=True)
 class FlipFlop:
-    """The storage of an edge-triggered cell as Liberty's ff group gives it."""
+    """The [ff] table: state names, the rising-edge clock, the data pins of next_state,
+    and the asynchronous pins as (pin, active level)."""
     state: tuple
     clock: str
     next_state: str
-    clear: str = ""
+    data: tuple
+    clear: tuple = None
+    preset: tuple = None
+
+    @property
+    def asynchronous(self):
+        return [pin for pin in (self.clear, self.preset) if pin]
+
+    def forced(self, levels):
+        """The value that an asserted clear (0) or preset (1) holds at these input levels, or None."""
+        for pin, value in ((self.clear, 0), (self.preset, 1)):
+            if pin and levels.get(pin[0]) == pin[1]:
+                return value
+        return None
 
 
 @dataclass
@@ -54,6 +70,9 @@ class CellSpec:
     widths: list = field(default_factory=list)
     input_rule: dict = field(default_factory=dict)
     ff: FlipFlop = None
+    async_slews: list = field(default_factory=list)
+    async_loads: list = field(default_factory=list)
+    constraint_slews: list = field(default_factory=list)
 
     @property
     def inputs(self):
@@ -90,7 +109,7 @@ def load(name, folder=None):
     directions = {port.name: port.direction for port in definition.signals}
 
     clock = clock_of(name, data.get("precharge"), directions)
-    ff = flip_flop(name, data["ff"], directions) if "ff" in data else None
+    ff = flip_flop(name, data.get("ff"), directions, definition.functions)
     stored_in(name, definition.functions, directions, ff)
     arcs = []
     for entry in data.get("arc", []):
@@ -116,14 +135,25 @@ def load(name, folder=None):
         raise CharError(f"{name}: a precharged cell names its dynamic and inner nodes")
 
     index = data.get("index", {})
+    if ff and (arcs or clock or widths or rule):
+        raise CharError(f"{name}: a flip-flop takes its arcs and widths from [ff], not from arc, width, precharge or input_rule")
+    three = {}
+    wanted = [("constraint_slew_ns", "constraint slew")] if ff else []
+    if ff and ff.asynchronous:
+        wanted += [("async_slew_ns", "asynchronous slew"), ("async_load_pf", "asynchronous load")]
+    for key, what in wanted:
+        three[key] = _ascending(name, index.get(key), what)
+        if len(three[key]) != 3:
+            raise CharError(f"{name}: {what} index has {len(three[key])} points where a 3 by 3 table needs 3")
+    timed = bool(arcs or ff)
     return CellSpec(
         name=name,
         ports=[port.name for port in definition.signals],
         directions=directions,
         functions=definition.functions,
         arcs=arcs,
-        slews=_ascending(name, index.get("slew_ns"), "slew") if arcs else [],
-        loads=_ascending(name, index.get("load_pf"), "load") if arcs else [],
+        slews=_ascending(name, index.get("slew_ns"), "slew") if timed else [],
+        loads=_ascending(name, index.get("load_pf"), "load") if timed else [],
         footprint=definition.footprint,
         settle_ns_per_pf=float(data.get("settle_ns_per_pf", 40.0)),
         drive_kohm=float(data.get("drive_kohm", 1.5)),
@@ -132,6 +162,9 @@ def load(name, folder=None):
         widths=widths,
         input_rule=rule,
         ff=ff,
+        async_slews=three.get("async_slew_ns", []),
+        async_loads=three.get("async_load_pf", []),
+        constraint_slews=three.get("constraint_slew_ns", []),
     )
 
 
@@ -147,41 +180,8 @@ def clock_of(name, precharge, directions):
 
 # FLIP-FLOPS
 
-FF_KEYS = ("state", "clocked_on", "next_state", "clear")
-NAME = re.compile(r"[A-Za-z_]\w*")
-
-
 def names(expression):
-    return set(NAME.findall(expression))
-
-
-def flip_flop(name, table, directions):
-    """The [ff] table of a definition, or the ff group of a kit cell's Liberty as a table."""
-    if not isinstance(table, dict):
-        raise CharError(f"{name}: [ff] is not a table")
-    unknown = sorted(set(table) - set(FF_KEYS))
-    if unknown:
-        raise CharError(f"{name}: [ff] key {unknown[0]} is not read")
-    for key in FF_KEYS[:3]:
-        if key not in table:
-            raise CharError(f"{name}: [ff] has no {key}")
-    state = table["state"]
-    if (not isinstance(state, list) or len(state) != 2 or not all(isinstance(v, str) and NAME.fullmatch(v) for v in state)
-            or state[0] == state[1] or set(state) & set(directions)):
-        raise CharError(f"{name}: [ff] state {state!r} is not two names apart from the pins")
-    clock = table["clocked_on"]
-    if directions.get(clock) != "input":
-        raise CharError(f"{name}: [ff] clocked_on {clock!r} is not an input pin")
-    inputs = {pin for pin, direction in directions.items() if direction == "input"}
-    for key, known in (("next_state", inputs | set(state)), ("clear", inputs)):
-        expression = table.get(key, "")
-        if not isinstance(expression, str) or key == "next_state" and not expression.strip():
-            raise CharError(f"{name}: [ff] {key} {expression!r} is not a function")
-        if names(expression) - known or clock in names(expression):
-            raise CharError(f"{name}: [ff] {key} {expression!r} names a pin that is not a data input")
-        if expression:
-            evaluate(expression, {pin: 0 for pin in known})
-    return FlipFlop(tuple(state), clock, table["next_state"], table.get("clear", ""))
+    return set(re.findall(NAME, expression))
 
 
 def stored_in(name, functions, directions, ff):
@@ -192,6 +192,56 @@ def stored_in(name, functions, directions, ff):
         if unknown:
             raise CharError(f"{name}: function {function!r} of {pin} names {unknown[0]}, which is neither an input "
                             f"nor the state of an [ff] table")
+
+
+def _level_pin(name, key, text, directions):
+    """An asynchronous pin of [ff] as (pin, active level): "!RN" is active low."""
+    found = re.fullmatch(rf"\s*(!?)\s*({NAME})\s*", text) if isinstance(text, str) else None
+    if not found or directions.get(found.group(2)) != "input":
+        raise CharError(f"{name}: [ff] {key} {text!r} is not an input pin or its negation")
+    return found.group(2), 0 if found.group(1) else 1
+
+
+def flip_flop(name, entry, directions, functions):
+    """The [ff] table of a definition, or None where it has none."""
+    if entry is None:
+        return None
+    if not isinstance(entry, dict):
+        raise CharError(f"{name}: [ff] is not a table")
+    unknown = sorted(set(entry) - FF_KEYS)
+    if unknown:
+        raise CharError(f"{name}: [ff] has an unknown key {unknown[0]}")
+    state = entry.get("state")
+    if (not isinstance(state, list) or len(state) != 2 or len(set(state)) != 2
+            or not all(isinstance(s, str) and re.fullmatch(NAME, s) for s in state)):
+        raise CharError(f"{name}: [ff] state must name two state variables")
+    if any(s in directions for s in state):
+        raise CharError(f"{name}: [ff] state {state} reuses a pin name")
+    clock = entry.get("clocked_on")
+    if not isinstance(clock, str) or directions.get(clock) != "input":
+        raise CharError(f"{name}: [ff] clocked_on {clock!r} is not an input pin; only rising-edge flip-flops are characterised")
+    next_state = entry.get("next_state")
+    if not isinstance(next_state, str) or not next_state.strip():
+        raise CharError(f"{name}: [ff] has no next_state")
+    used = re.findall(NAME, next_state)
+    strange = [word for word in used if word not in directions and word not in state]
+    if strange:
+        raise CharError(f"{name}: [ff] next_state {next_state!r} names {strange[0]}, which is no input or state")
+    data = tuple(dict.fromkeys(word for word in used if word in directions))
+    evaluate(next_state, {word: 0 for word in used})
+    if clock in data or any(directions[pin] != "input" for pin in data):
+        raise CharError(f"{name}: [ff] next_state {next_state!r} must read data inputs only")
+    clear = _level_pin(name, "clear", entry["clear"], directions) if "clear" in entry else None
+    preset = _level_pin(name, "preset", entry["preset"], directions) if "preset" in entry else None
+    if clear and preset:
+        raise CharError(f"{name}: [ff] with both clear and preset is not characterised yet")
+    for pin in (clear, preset):
+        if pin and (pin[0] == clock or pin[0] in data):
+            raise CharError(f"{name}: [ff] asynchronous pin {pin[0]} is also the clock or a data pin")
+    for output in (pin for pin, direction in directions.items() if direction == "output"):
+        if functions.get(output) not in state:
+            raise CharError(f"{name}: output {output} of a flip-flop has function {functions.get(output)!r}, not {state[0]} or {state[1]}")
+    return FlipFlop(tuple(state), clock, next_state, data, clear, preset)
 
 
 # FUNCTIONS

@@ -74,9 +74,9 @@ def states(spec):
 
 
 def flop_states(spec):
-    """Clock low, then high, over every level of the other inputs and each stored value that the clear allows.
+    """Clock low, then high, over every level of the other inputs and each stored value that the clear or preset allows.
 
-    A cleared state first loads the other value, so that the clear itself brings the cell there.
+    A cleared or preset state first loads the other value, so that the asynchronous pin itself brings the cell there.
     """
     ff = spec.ff
     others = [pin for pin in spec.inputs if pin != ff.clock]
@@ -84,12 +84,12 @@ def flop_states(spec):
     for level in (0, 1):
         for values in itertools.product((0, 1), repeat=len(others)):
             levels = {ff.clock: level, **dict(zip(others, values))}
-            cleared = bool(ff.clear) and cells.evaluate(ff.clear, levels)
-            for value in (0,) if cleared else (0, 1):
+            forced = ff.forced(levels)
+            for value in (0, 1) if forced is None else (forced,):
                 stored = {ff.state[0]: value, ff.state[1]: 1 - value}
                 held = {pin: cells.evaluate(spec.functions[pin], {**levels, **stored}) for pin in spec.outputs}
                 found.append(State(levels, stored=stored, held=held,
-                                   loading=loading(spec, 1 - value if cleared else value)))
+                                   loading=loading(spec, value if forced is None else 1 - value)))
     return found
 
 
@@ -99,7 +99,7 @@ def loading(spec, value):
     others = [pin for pin in spec.inputs if pin != ff.clock]
     for values in itertools.product((0, 1), repeat=len(others)):
         levels = dict(zip(others, values))
-        if ff.clear and cells.evaluate(ff.clear, levels):
+        if ff.forced(levels) is not None:
             continue
         if all(cells.evaluate(ff.next_state, {**levels, ff.state[0]: held, ff.state[1]: 1 - held}) == value
                for held in (0, 1)):
@@ -306,7 +306,7 @@ def kit_spec(name, root):
     if group is not None:
         table = {"state": [str(arg) for arg in group.args],
                  **{attribute.name: liberty.text(group, attribute.name) for attribute in group.attributes}}
-        ff = cells.flip_flop(name, table, directions)
+        ff = cells.flip_flop(name, table, directions, functions)
     cells.stored_in(name, functions, directions, ff)
     return CellSpec(name=name, ports=signals, directions=directions, functions=functions, arcs=[], slews=[], loads=[],
                     ff=ff)
