@@ -469,3 +469,39 @@ def test_mean_leakage(states, expected):
                                            ((2, 2), [(2, 1), (1, 2), (1, 1)])])
 def test_seed_points(point, needed):
     assert sequential.seed_points(*point) == needed
+
+
+# PULSE WIDTHS
+# signoff notes minimum pulse widths as not simulated, so a separate deck checks that the
+# cell works at each characterised width and is disturbed 30% short of it, each in its worst case.
+
+WIDTH_CASES = {"CLK high": ("wh", "h", "hh", 0), "CLK low": ("wl", "l", "ll", 1), "RN low": ("wr", "r", "rr", 0)}
+
+
+def width_outcomes(tmp_path, share):
+    widths = {f"{item['pin']} {item['level']}": item["ns"] for item in characterised()["widths"]}
+    text = (CASES / "dfr_width.sp").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    text = text.replace("$NETLIST", str(netlist(tmp_path)))
+    text = text.replace(".param wh=0.5n wl=0.5n wr=0.5n",
+                        ".param " + " ".join(f"{WIDTH_CASES[name][0]}={share * width:.6g}n" for name, width in widths.items()))
+    copies = [copy for _, short, long, _ in WIDTH_CASES.values() for copy in (short, long)]
+    measures = [f"{copy}_{kind}" for copy in copies for kind in ("at", "end")]
+    (values,) = Runner(tmp_path, workers=1).run([("width", text, measures, [f"{copy}_at" for copy in copies])])
+    outcomes = {}
+    for name, (_, short, long, level) in WIDTH_CASES.items():
+        # each copy's delay runs from the 50% point of the edge that makes it capture
+        start = 2.00833e-9
+        ends = {short: start + (share * widths[name] * 1e-9 if name == "CLK low" else 0.0),
+                long: start + (1e-9 if name == "CLK low" else 0.0)}
+        found = {copy: {"q_delay": None if values[f"{copy}_at"] is None else values[f"{copy}_at"] - ends[copy],
+                        "q_end": values[f"{copy}_end"]} for copy in (short, long)}
+        outcomes[name] = sequential.capture_passes(found[short], found[long], VDD, {"q": level})
+    return outcomes
+
+
+def test_cell_works_at_each_characterised_width(tmp_path):
+    assert width_outcomes(tmp_path, 1.0) == {name: True for name in WIDTH_CASES}
+
+
+def test_cell_is_disturbed_30_percent_short_of_each_width(tmp_path):
+    assert width_outcomes(tmp_path, 0.7) == {name: False for name in WIDTH_CASES}
