@@ -66,7 +66,7 @@ def test_seeded_bracket_that_cannot_reach_the_answer_fails_rather_than_returning
                                              (lambda value: False, "fails at the high end")])
 def test_wide_bracket_with_an_end_on_the_wrong_side_fails(passes, message):
     with pytest.raises(CharError, match=message):
-        sequential.bisect(passes, -0.4, 0.624)
+        run_search(sequential.least_passing(-0.4, 0.624), passes)
 
 
 def test_searches_side_by_side_share_their_runs():

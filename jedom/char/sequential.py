@@ -91,13 +91,6 @@ def together(searches, run):
     return results
 
 
-def bisect(passes, low, high, seeded=False, resolution=RESOLUTION_NS, what="search"):
-    """One search on its own, for a pass function of one value."""
-    found = together({"only": least_passing(low, high, seeded, resolution, what)},
-                     lambda values: {"only": passes(values["only"])})
-    return found["only"]
-
-
 def worst(values, what):
     """The largest of named values as (name, value); a missing value stops with what was asked."""
     missing = [name for name, value in values.items() if value is None]
@@ -676,9 +669,10 @@ def width_cases(spec, pin):
 
 
 def width_deck(spec, corner, netlist, pin, level, values, relaxed=True):
-    """Cases named by their level are searched at the width given; relaxed copies hold the
-    same pulse for long. Returns the deck parts, the captured level and the 50% point of
-    the edge that each copy's delay runs from."""
+    """Each case takes a pulse of the width given, and each relaxed copy the same pulse held
+    long. A clock case captures new data at the pulse's rising edge; an asynchronous case
+    forces the state from its first edge. Returns the deck parts, each copy's captured
+    level and the 50% point of the edge that its delay runs from."""
     clock, data = spec.ff.clock, spec.ff.data[0]
     async_pin, active = spec.ff.asynchronous[0]
     state = forced_state(spec)
@@ -695,8 +689,10 @@ def width_deck(spec, corner, netlist, pin, level, values, relaxed=True):
         change = START_NS + high + duration + GAP_NS
         for case, width in widths.items():
             capture = int(case[-1])
-            data_wave = edge(change, duration, 1 - capture, capture)
+            # A high pulse follows data changed while the clock is low, a low pulse data
+            # changed while it is high, so only the low pulse opens the master to it.
             if level == "high":
+                data_wave = edge(change, duration, 1 - capture, capture)
                 begin = change + duration + RELAXED_NS
                 clock_wave = pulse(START_NS, duration, high, 0, 1) + pulse(begin, duration, width, 0, 1)
                 references[case] = begin + duration / 2
@@ -787,8 +783,7 @@ def characterise(spec, corner, netlist, runner):
         async_constraints, async_relaxed = recoveries.result()
         width_results = [future.result() for future in widths]
 
-    middle = (1, 1)
-    charges = data_relaxed[middle]["charges"]
+    charges = data_relaxed[(1, 1)]["charges"]
     capacitance = {spec.ff.clock: clock_capacitance, async_pin: async_capacitance,
                    data: {"rise": abs(charges["relaxed1_charge"]) / vdd * 1e12,
                           "fall": abs(charges["relaxed0_charge"]) / vdd * 1e12}}
@@ -811,10 +806,8 @@ def characterise(spec, corner, netlist, runner):
                for tag, table in ((node(data), data_relaxed), (node(async_pin), async_relaxed))
                for (i, j), point in table.items()}
     return {"cell": spec.name, "corner": corner.name, "vdd": vdd, "temp": corner.temp, "process": corner.process,
-            "netlist": str(netlist), "slews": spec.slews, "loads": spec.loads, "leakage": states, "leakage_refused": refusal, "energy_leakage_pw": leakage_pw,
-            "ff": {"state": list(spec.ff.state), "clocked_on": spec.ff.clock, "next_state": spec.ff.next_state,
-                   **({"clear": f"{'!' if not spec.ff.clear[1] else ''}{spec.ff.clear[0]}"} if spec.ff.clear else {}),
-                   **({"preset": f"{'!' if not spec.ff.preset[1] else ''}{spec.ff.preset[0]}"} if spec.ff.preset else {})},
+            "netlist": str(netlist), "slews": spec.slews, "loads": spec.loads,
+            "leakage": states, "leakage_refused": refusal, "energy_leakage_pw": leakage_pw,
             "arcs": clock_tables + async_tables, "constraints": constraints, "widths": width_results,
             "width_slew": width_slew(spec), "constraint_load": spec.loads[0], "relaxed_delays_s": relaxed,
             "capacitance": capacitance}
