@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import os
 import re
 from pathlib import Path
@@ -361,6 +362,18 @@ def test_bench_prints_the_inverter_ratio(signoff_run, monkeypatch):
     assert any(re.fullmatch(rf"{INVERTER} worst state !?A, sg13g2_inv_2 worst state !?A", line) for line in lines)
 
 
+def test_operating_point_sets_only_nodes_near_a_rail():
+    spec = cells.load(FLOP)
+    found = leakage.states(spec)[:1]
+    outer, inner = ["Q", "QN"], ["m1", "mg", "sf", "s1"]
+    levels = [1.2, 0.0, 0.6, 1.2 - 0.011, 0.013, 0.011]
+    ends = {f"s0_node{number}": level for number, level in enumerate(levels)}
+    deck, _ = leakage.operating_deck(spec, found, 1.2, lambda title: f"* {title}", ["D", "CLK", "RN", "Q", "QN", "VDD", "VSS"],
+                                     outer, inner, ends)
+    [settings] = [row for row in deck.splitlines() if row.startswith(".nodeset")]
+    assert settings.split()[1:] == ["v(s0_q)=1.2", "v(s0_qn)=0", "v(xs0.mg)=1.189", "v(xs0.s1)=0.011"]
+
+
 # FLIP-FLOP SIMULATED
 
 def schematic_without(name, folder, devices):
@@ -410,10 +423,9 @@ def test_flip_flop_leakage_reaches_liberty_with_its_when_strings(flop, tmp_path)
     _, _, result = flop
     spec = cells.load(FLOP)
 
-    # Pin capacitances and the table index come from the sequential characterisation, so any will do here.
-    timing = {"capacitance": {pin: {"rise": 0.001, "fall": 0.001} for pin in spec.inputs},
-              "slews": [0.08], "loads": [0.012]}
-    lines = liberty.header(TYPICAL) + liberty.cell_group(spec, {**result, **timing}, 1.0) + ["}", ""]
+    # The timing groups come from a stored sequential result of a flip-flop with the same pins.
+    timing = json.loads(case("seq_good_result.json"))
+    lines = liberty.header(TYPICAL) + liberty.cell_group(spec, {**timing, "leakage": result["leakage"]}, 1.0) + ["}", ""]
     path = tmp_path / "flop.lib"
     path.write_text("\n".join(lines))
 

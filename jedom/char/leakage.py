@@ -36,6 +36,11 @@ SETTLE_NS = 2.0
 # its tree off. An output further than this share of VDD from its function's level stops the run.
 OUTPUT_MARGIN = 0.1
 
+# Only nodes within this share of VDD of a rail are set for the operating point. A node between
+# two off devices is still drifting when the transient ends, and setting it there can send
+# Newton into the other state of a latch.
+RAIL_SHARE = 0.01
+
 
 @dataclass(frozen=True)
 class State:
@@ -211,13 +216,15 @@ def transient_deck(spec, found, vdd, head, ports, outer, inner):
 
 
 def operating_deck(spec, found, vdd, head, ports, outer, inner, ends):
-    """Operating point with every node started from the transient's end."""
+    """Operating point with every node near a rail at the transient's end started there."""
     lines = [head(f"{spec.name} leakage, operating point of every state")]
     settings, prints = [], []
     for index, state in enumerate(found):
         lines += copy(spec, index, state, vdd, ports, stepped=False)
-        settings += [f"{node}={ends[f's{index}_node{number}']:.6g}"
-                     for number, node in enumerate(nodes(index, outer, inner))]
+        for number, node in enumerate(nodes(index, outer, inner)):
+            level = ends[f"s{index}_node{number}"]
+            if min(abs(level), abs(level - vdd)) <= RAIL_SHARE * vdd:
+                settings.append(f"{node}={level:.6g}")
         inputs = " + ".join(f"(-i(vs{index}_{pin.lower()}) * {vdd:g})" for pin in spec.inputs if state.levels[pin])
         prints += [(f"s{index}_supply", f"-i(vs{index}_vdd) * {vdd:g}"), (f"s{index}_input", inputs or "0")]
         prints += [(f"s{index}_output{number}", f"v({net(index, pin)})") for number, pin in enumerate(spec.outputs)]
