@@ -8,7 +8,7 @@ import pytest
 
 from jedom import liberty
 from jedom.char import cell as cells
-from jedom.char.spice import CharError, Runner, parse
+from jedom.char.spice import CharError, Runner, parse, stopped_at_the_end
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -178,6 +178,59 @@ def test_runner_loads_the_kit_models_whatever_kit_the_environment_names(tmp_path
     [values] = Runner(tmp_path, workers=1).run([("device", kit_deck("device"), ["drain"])])
     assert values["drain"] < 0
 
+
+
+# LAST STEP OF A TRANSIENT
+
+LAST_STEP_DECK = "* last step\nV1 a 0 1\n.tran 0.002n 18.9012n 0 0.002n\n.end\n"
+
+
+def last_step_log(time_s):
+    return f"doAnalyses: TRAN:  Timestep too small; time = {time_s}, timestep = 2.5e-24: trouble with node \"a\"\n"
+
+
+@pytest.mark.parametrize("time_s", ["1.89012e-08", "1.89003e-08"])
+def test_a_run_stopped_at_its_last_step_is_run_again_a_little_longer(time_s):
+    moved = stopped_at_the_end(LAST_STEP_DECK, last_step_log(time_s))
+    assert moved == LAST_STEP_DECK.replace("18.9012n 0", "18.9022n 0")
+
+
+@pytest.mark.parametrize("time_s", ["1.89001e-08", "1.2e-08"])
+def test_a_run_stopped_before_its_last_step_is_not_run_again(time_s):
+    assert stopped_at_the_end(LAST_STEP_DECK, last_step_log(time_s)) is None
+
+
+@pytest.mark.parametrize("deck_text, log", [(LAST_STEP_DECK, "Timestep too small; time = 1.8x9e-08"),
+                                            (LAST_STEP_DECK.replace(".tran", "*"), last_step_log("1.89012e-08")),
+                                            (LAST_STEP_DECK, "")])
+def test_a_garbled_last_step_failure_is_not_run_again(deck_text, log):
+    assert stopped_at_the_end(deck_text, log) is None
+
+
+def test_runner_repeats_a_run_stopped_at_its_last_step_once_and_counts_it(tmp_path, monkeypatch):
+    decks = []
+
+    def simulate(self, folder, deck_text, log):
+        decks.append(deck_text)
+        log.write_text(last_step_log("1.89012e-08") if len(decks) == 1 else "settle = 1.0e-09\n")
+        return 1 if len(decks) == 1 else 0
+
+    monkeypatch.setattr(Runner, "_simulate", simulate)
+    runner = Runner(tmp_path, workers=1)
+    [values] = runner.run([("last", LAST_STEP_DECK, ["settle"])])
+    assert values["settle"] == 1e-9 and runner.count == 2
+    assert decks == [LAST_STEP_DECK, LAST_STEP_DECK.replace("18.9012n", "18.9022n")]
+
+
+def test_runner_keeps_the_deck_of_a_run_that_fails_twice(tmp_path, monkeypatch):
+    def simulate(self, folder, deck_text, log):
+        log.write_text(last_step_log("1.89012e-08" if "18.9012n" in deck_text else "1.89022e-08"))
+        return 1
+
+    monkeypatch.setattr(Runner, "_simulate", simulate)
+    with pytest.raises(CharError, match="last: ngspice exited with 1, deck kept in"):
+        Runner(tmp_path, workers=1).run([("last", LAST_STEP_DECK, ["settle"])])
+    assert "18.9022n" in (tmp_path / "logs" / "last.sp").read_text()
 
 # SECOND SIMULATION
 

@@ -109,7 +109,7 @@ def test_bisection_lands_within_the_resolution_above_the_limit():
 
     found = domino.bisect(passes, 0.3, 0.3 + plan.WIDTH_BRACKET_PS / 1000)
     assert 0.3137 <= found <= 0.3137 + domino.RESOLUTION_NS
-    assert len(calls) == plan.steps(plan.WIDTH_BRACKET_PS)
+    assert len(calls) <= plan.steps(plan.WIDTH_BRACKET_PS)
 
 
 def test_bracket_that_passes_at_its_low_end_stops():

@@ -8,17 +8,34 @@ from jedom.char.plan import Plan
 CASES = Path(__file__).parent / "cases"
 
 # Every plan counts at three corners, so no library comes to 8,000 runs exactly.
-UNDER = {"arcs": Plan(arcs=54), "async": Plan(async_arcs=1, widths=1)}
-OVER = {"arcs": Plan(arcs=53), "flip-flop": Plan(constrained=1, widths=1)}
+UNDER = {"arcs": Plan(arcs=54), "async": Plan(async_arcs=1, widths=1, leakage=1)}
+OVER = {"arcs": Plan(arcs=53), "flip-flop": Plan(constrained=1, leakage=2)}
 
 
 def test_steps_by_hand():
-    assert plan.steps(1024, 2) == 9 + 2
-    assert plan.steps(32, 2) == 4 + 2
+    assert plan.steps(1024, 2) == 9 + 1
+    assert plan.steps(32, 2) == 4 + 1
+    assert plan.steps(170, 2) == 7 + 1
+    assert plan.steps(2, 2) == 2
 
 
-def test_constraint_table_runs():
-    assert plan.constraint_table_runs() == 11 + 8 * 6
+def test_constraint_table_runs_by_hand():
+    # the wide first point, 170 ps and 1320 ps brackets twice each along the edges, four narrow inside
+    assert plan.constraint_table_runs((10, 180, 1500)) == 10 + 2 * 8 + 2 * 11 + 4 * 5
+
+
+@pytest.mark.parametrize("slews, i, j, span", [((10, 180, 1500), 0, 1, 170), ((10, 180, 1500), 0, 2, 1320),
+                                               ((10, 180, 1500), 1, 0, 170), ((10, 180, 1500), 2, 0, 1320),
+                                               ((10, 1340, 1510), 0, 1, 1330), ((10, 1340, 1510), 2, 0, 170),
+                                               ((10, 180, 1500), 1, 1, 32), ((10, 180, 1500), 2, 2, 32),
+                                               ((10, 20, 30), 0, 1, 32)])
+def test_seeded_bracket_spans_the_slew_step_along_the_first_row_and_column(slews, i, j, span):
+    assert plan.seeded_bracket_ps(slews, i, j) == span
+
+
+def test_first_point_has_no_seeded_bracket():
+    with pytest.raises(ValueError):
+        plan.seeded_bracket_ps((10, 180, 1500), 0, 0)
 
 
 def test_planned_library_fits_the_budget():
@@ -59,6 +76,8 @@ def test_drawn_cells_are_counted_from_their_definitions():
     assert library["STA_X_X_IN1_X2"] == Plan(arcs=1, leakage=1)
     assert library["PHY_X_X_TAP_X1"] == Plan()
     assert library["DOM_N_F_AN2_X1"] == Plan(arcs=3, widths=1, rules=1, leakage=1)
+    assert library["STA_X_X_DFR_X1"] == Plan(arcs=1, async_arcs=1, constrained=2, widths=3, leakage=1,
+                                              constraint_slews_ps=(10, 180, 1500))
     assert set(plan.PLANNED) <= set(library)
 
 
@@ -72,5 +91,5 @@ def test_a_new_cell_folder_is_counted(tmp_path):
 
 
 def test_domino_runs_by_hand():
-    # three 7 by 7 tables, an 11-step width search, two 11-step setup searches and one leakage transient
-    assert plan.cell_runs(Plan(arcs=3, widths=1, rules=1, leakage=1)) == 3 * 49 + 11 + 2 * 11 + 1
+    # three 7 by 7 tables, a 10-run width search, two 10-run setup searches and one leakage transient
+    assert plan.cell_runs(Plan(arcs=3, widths=1, rules=1, leakage=1)) == 3 * 49 + 10 + 2 * 10 + 1

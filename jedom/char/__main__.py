@@ -8,7 +8,6 @@ from jedom.char import combinational, domino, sequential
 from jedom.char.spice import CharError, Runner, corners
 
 
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jedom.char")
     parser.add_argument("cells", nargs="+")
@@ -23,7 +22,9 @@ def main(argv=None):
         raise CharError(f"unknown corner among {args.corner}")
     out = Path(args.out)
     runner = Runner(out / "work")
+    costs = {}
     for name in args.cells:
+        count, cpu_s = runner.count, runner.cpu_s
         spec = cells.load(name, Path(args.definitions) / name if args.definitions else None)
         netlist = Path(args.extracted) / f"{name}.spice"
         if not netlist.is_file():
@@ -39,9 +40,11 @@ def main(argv=None):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(result, indent=1) + "\n")
             print(f"{name} {corner.name}: {path}")
+        costs[name] = {"transient_runs": runner.count - count, "cpu_s": round(runner.cpu_s - cpu_s, 2)}
     cost = runner.cpu_s / runner.count if runner.count else 0.0
     (out / "cost.json").write_text(json.dumps({"cells": args.cells, "transient_runs": runner.count,
-                                               "cpu_s": round(runner.cpu_s, 2), "cpu_s_per_run": round(cost, 3)}) + "\n")
+                                               "cpu_s": round(runner.cpu_s, 2), "cpu_s_per_run": round(cost, 3),
+                                               "by_cell": costs}) + "\n")
     print(f"transient runs: {runner.count}, CPU per run: {cost:.3f} s")
 
 

@@ -1,6 +1,7 @@
 from concurrent.futures import ThreadPoolExecutor
 
 from jedom.char import plan
+from jedom.char.sequential import least_passing
 from jedom.char.combinational import REFERENCE, drivers, instance, node, pwl, ramp, step, supplies
 from jedom.char.spice import TRIP_MIDDLE, CharError, header
 
@@ -143,19 +144,15 @@ def setup_passes(values, vdd):
 # SEARCH
 
 def bisect(passes, low, high, resolution=RESOLUTION_NS, what="search"):
-    """Least passing value between a failing low end and a passing high end, to resolution.
-    Both ends are run once; an end on the wrong side stops the search."""
-    if passes(low):
-        raise CharError(f"{what} passes at the low end of its bracket, {low:.4g} ns")
-    if not passes(high):
-        raise CharError(f"{what} fails at the high end of its bracket, {high:.4g} ns")
-    while high - low > resolution + 1e-12:
-        middle = (low + high) / 2
-        if passes(middle):
-            high = middle
-        else:
-            low = middle
-    return high
+    """Least passing value between a failing low end and a passing high end, to resolution,
+    by the flip-flop's search; an end on the wrong side stops it."""
+    search = least_passing(low, high, resolution=resolution, what=what)
+    value = next(search)
+    while True:
+        try:
+            value = search.send(passes(value))
+        except StopIteration as done:
+            return done.value
 
 
 def precharge_width(spec, corner, netlist, runner):

@@ -11,23 +11,27 @@ TABLE = 7 * 7
 ASYNC_TABLE = 3 * 3
 CONSTRAINT_TABLE = 3 * 3
 
-# Searches run to 2 ps. The first point of a table starts from a wide bracket, each
-# later point from its neighbour's result; both ends of a bracket are run once.
+# Searches run to 2 ps. The first point of a table bisects a wide bracket and runs an end
+# only where it closes on one. Each later point runs its seed, from its neighbours'
+# results, then steps half its bracket towards the answer and bisects that step, so
+# both take one run past the bisection of their bracket when the answer lies inside it.
 RESOLUTION_PS = 2
 FIRST_BRACKET_PS = 1024
 SEEDED_BRACKET_PS = 32
 WIDTH_BRACKET_PS = 1024
 SETUP_BRACKET_PS = 1024
+# Constraint slews of the planned cells that have no folder yet
+CONSTRAINT_SLEWS_PS = (10, 180, 1500)
 # The setup of an input rule is searched at both ends of the data slew range.
 SETUP_SEARCHES = 2
 
 # CPU seconds of one transient run, user and system. The inverter's is the higher of two
 # readings of build/char/cost.json from `.ci/run` on a clean clone under taskset -c 0,1, on
-# the extracted STA_X_X_IN1_X2 at three corners. The flip-flop's is build/char/cost.json of
-# `python -m jedom.char STA_X_X_DFR_X1 --extracted build/schematic` at three corners with
-# JEDOM_WORKERS=2, on its schematic with the devices as subcircuits, because the layout is
-# not drawn yet; its searches run up to six copies of the cell in one deck.
-MEASURED_CPU_S = {"STA_X_X_IN1_X2": 0.31, "STA_X_X_DFR_X1": 2.98}
+# the extracted STA_X_X_IN1_X2 at three corners. The flip-flop's is the by_cell entry of
+# build/char/cost.json from `make` with JEDOM_WORKERS=6, on the extracted STA_X_X_DFR_X1 at
+# three corners, while a second characterisation ran two more workers on the same eight
+# cores; its searches run up to six copies of the cell in one deck.
+MEASURED_CPU_S = {"STA_X_X_IN1_X2": 0.31, "STA_X_X_DFR_X1": 5.86}
 
 
 @dataclass(frozen=True)
@@ -47,22 +51,43 @@ class Plan:
     widths: int = 0
     rules: int = 0
     leakage: int = 0
+    constraint_slews_ps: tuple = CONSTRAINT_SLEWS_PS
 
 
 def steps(bracket_ps, resolution_ps=RESOLUTION_PS):
+    """Runs of a search whose answer lies in its bracket: the bisection and one more run, or
+    two for a bracket already within the resolution."""
     if bracket_ps <= 0 or resolution_ps <= 0:
         raise ValueError("bracket and resolution must be positive")
-    return max(0, math.ceil(math.log2(bracket_ps / resolution_ps))) + 2
+    bisections = max(0, math.ceil(math.log2(bracket_ps / resolution_ps)))
+    return bisections + (1 if bisections else 2)
 
 
-def constraint_table_runs():
-    return steps(FIRST_BRACKET_PS) + (CONSTRAINT_TABLE - 1) * steps(SEEDED_BRACKET_PS)
+def seeded_bracket_ps(slews_ps, i, j):
+    """Span of the seeded bracket at point (i, j) of a constraint table.
+
+    Along the first row or column the seed is the neighbour's result one slew step away,
+    and a constraint moves by up to half that step either way, so the bracket spans the
+    step. Inside the table the seed is extrapolated from three neighbours and the narrow
+    bracket serves.
+    """
+    if (i, j) == (0, 0):
+        raise ValueError("the first point of a table has no seed")
+    if i and j:
+        return SEEDED_BRACKET_PS
+    along = i or j
+    return max(SEEDED_BRACKET_PS, slews_ps[along] - slews_ps[along - 1])
+
+
+def constraint_table_runs(slews_ps=CONSTRAINT_SLEWS_PS):
+    points = [(i, j) for i in range(len(slews_ps)) for j in range(len(slews_ps)) if (i, j) != (0, 0)]
+    return steps(FIRST_BRACKET_PS) + sum(steps(seeded_bracket_ps(slews_ps, i, j)) for i, j in points)
 
 
 def cell_runs(plan):
     return (plan.arcs * TABLE
             + plan.async_arcs * ASYNC_TABLE
-            + plan.constrained * constraint_table_runs()
+            + plan.constrained * constraint_table_runs(plan.constraint_slews_ps)
             + plan.widths * steps(WIDTH_BRACKET_PS)
             + plan.rules * SETUP_SEARCHES * steps(SETUP_BRACKET_PS)
             + plan.leakage)
@@ -100,8 +125,10 @@ def from_definition(definition):
         asynchronous = sum(1 for kind in ("clear", "preset") if kind in ff)
         data_pins = {word for word in re.findall(r"[A-Za-z_]\w*", ff.get("next_state", ""))
                      if word in definition.inputs}
+        slews = data.get("index", {}).get("constraint_slew_ns")
+        slews_ps = tuple(round(slew * 1000) for slew in slews) if slews else CONSTRAINT_SLEWS_PS
         return Plan(arcs=1, async_arcs=asynchronous, constrained=len(data_pins) + asynchronous,
-                    widths=2 + asynchronous, leakage=1)
+                    widths=2 + asynchronous, leakage=1, constraint_slews_ps=slews_ps)
     return Plan(arcs=len(data.get("arc", [])), widths=len(data.get("width", [])),
                 rules=1 if data.get("input_rule") else 0, leakage=1 if definition.outputs else 0)
 

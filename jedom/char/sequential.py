@@ -38,39 +38,51 @@ TAIL_NS = 0.01
 
 def least_passing(low, high, seeded=False, resolution=RESOLUTION_NS, what="search"):
     """Least passing value between low and high, to the resolution, as a generator: it
-    yields each value to run and is sent whether that value passed.
+    yields each value to run and is sent whether that value passed. The result always lies
+    one resolution above a failing run.
 
-    Both ends are run once. A wide bracket with an end on the wrong side stops the search.
-    A seeded bracket that misses the answer doubles its span away from the failed end,
-    up to the wide bracket's span, and stops past that.
+    A wide bracket bisects first and runs an end only where the bisection closes on it.
+    An end on the wrong side stops the search.
+
+    A seeded bracket runs its middle, the seed, and then steps away from it towards the
+    answer, half the bracket first and twice as far each time, until the answer is
+    enclosed, and bisects that last step. A step past the wide bracket's span, or past
+    twice the seeded bracket where that is larger, stops the search.
     """
-    span = high - low
-    if (yield low):
-        if not seeded:
-            raise CharError(f"{what} passes at the low end of its bracket, {low:.4g} ns")
-        passed = True
-        while passed:
-            span *= 2
-            if span > FIRST_BRACKET_NS + 1e-12:
-                raise CharError(f"{what} still passes at {low:.4g} ns, below its seeded bracket")
-            low, high = low - span, low
-            passed = yield low
-    elif not (yield high):
-        if not seeded:
-            raise CharError(f"{what} fails at the high end of its bracket, {high:.4g} ns")
-        passed = False
-        while not passed:
-            span *= 2
-            if span > FIRST_BRACKET_NS + 1e-12:
-                raise CharError(f"{what} still fails at {high:.4g} ns, above its seeded bracket")
-            low, high = high, high + span
-            passed = yield high
+    if seeded:
+        step = (high - low) / 2
+        widest = max(FIRST_BRACKET_NS, 4 * step) + 1e-12
+        seed = low + step
+        if (yield seed):
+            high = seed
+            while (yield high - step):
+                high -= step
+                step *= 2
+                if step > widest:
+                    raise CharError(f"{what} still passes at {high:.4g} ns, below its seeded bracket")
+            low = high - step
+        else:
+            low = seed
+            while not (yield low + step):
+                low += step
+                step *= 2
+                if step > widest:
+                    raise CharError(f"{what} still fails at {low:.4g} ns, above its seeded bracket")
+            high = low + step
+        low_run = high_run = True
+    else:
+        low_run = high_run = False
+
     while high - low > resolution + 1e-12:
         middle = (low + high) / 2
         if (yield middle):
-            high = middle
+            high, high_run = middle, True
         else:
-            low = middle
+            low, low_run = middle, True
+    if not high_run and not (yield high):
+        raise CharError(f"{what} fails at the high end of its bracket, {high:.4g} ns")
+    if not low_run and (yield low):
+        raise CharError(f"{what} passes at the low end of its bracket, {low:.4g} ns")
     return high
 
 
@@ -567,9 +579,10 @@ def judge(spec, vdd, values, cases, captures, middle, relaxed):
     return passed
 
 
-def constraint_point(spec, corner, netlist, runner, builder, cases, slews, seeds, tag):
+def constraint_point(spec, corner, netlist, runner, builder, cases, slews, seeds, tag, bracket_ns):
     """Searches every case at one table point side by side, the relaxed copies in the first
-    run only. seeds None starts from the wide bracket. Returns the results and the relaxed captures."""
+    run only. seeds None starts from the wide bracket, and seeds otherwise sit in the middle of
+    a bracket of bracket_ns. Returns the results and the relaxed captures."""
     constrained_slew, clock_slew = slews
     load = spec.loads[0]
     searches = {}
@@ -577,7 +590,8 @@ def constraint_point(spec, corner, netlist, runner, builder, cases, slews, seeds
         if seeds is None:
             low, high, seeded = FIRST_LOW_NS, FIRST_LOW_NS + FIRST_BRACKET_NS, False
         else:
-            low, high, seeded = seeds[case] - SEEDED_BRACKET_NS / 2, seeds[case] + SEEDED_BRACKET_NS / 2, True
+            half = bracket_ns / 2
+            low, high, seeded = seeds[case] - half, seeds[case] + half, True
         what = f"{spec.name} {case} at {corner.name}, slews {constrained_slew} and {clock_slew} ns"
         searches[case] = least_passing(low, high, seeded, what=what)
     relaxed, count = {}, [0]
@@ -624,15 +638,19 @@ def constraint_table(spec, corner, netlist, runner, builder, cases, tag):
     starts wide and every later one from its seed, as soon as the points it needs are done.
     Returns the tables and the relaxed captures of every point."""
     slews = spec.constraint_slews
+    slews_ps = [round(slew * 1000) for slew in slews]
     points = [(i, j) for i in range(len(slews)) for j in range(len(slews))]
     found, relaxed, futures = {}, {}, {}
 
     def point(i, j):
         for needed in seed_points(i, j):
             futures[needed].result()
-        seeds = seeds_of(found, i, j, cases) if (i, j) != (0, 0) else None
+        if (i, j) == (0, 0):
+            seeds, bracket = None, SEEDED_BRACKET_NS
+        else:
+            seeds, bracket = seeds_of(found, i, j, cases), plan.seeded_bracket_ps(slews_ps, i, j) / 1000
         found[(i, j)], relaxed[(i, j)] = constraint_point(spec, corner, netlist, runner, builder, cases,
-                                                          (slews[i], slews[j]), seeds, tag)
+                                                          (slews[i], slews[j]), seeds, tag, bracket)
 
     # Points are submitted in row order, so every point a seed needs is submitted before it.
     with ThreadPoolExecutor(len(points)) as pool:

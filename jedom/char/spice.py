@@ -107,6 +107,26 @@ def transient(deck):
     return re.search(r"^\s*\.tran\b", deck, re.M | re.I) is not None
 
 
+# ngspice 45 now and then gives up on the very last step of a transient, a step of some
+# 1e-24 s before its stop time. Such a run is repeated once with its stop 1 ps later, past
+# every measurement; a failure anywhere else stands.
+LAST_STEP = re.compile(rf"Timestep too small; time = ({NUMBER})")
+STOP = re.compile(rf"^(\s*\.tran\s+\S+\s+)({NUMBER})n\b", re.M | re.I)
+STOP_MARGIN_NS = 1e-3
+
+
+def stopped_at_the_end(deck, log):
+    """The deck with its stop STOP_MARGIN_NS later where the log shows ngspice giving up
+    within that margin of the stop time, and None otherwise."""
+    failed, stop = LAST_STEP.search(log), STOP.search(deck)
+    if not failed or not stop:
+        return None
+    stop_ns = float(stop.group(2))
+    if abs(float(failed.group(1)) * 1e9 - stop_ns) > STOP_MARGIN_NS:
+        return None
+    return deck[:stop.start(2)] + f"{stop_ns + STOP_MARGIN_NS:.7g}" + deck[stop.end(2):]
+
+
 class Runner:
     """ngspice runs spread over workers, each in a folder of its own, one thread each."""
 
@@ -128,24 +148,35 @@ class Runner:
         name, deck, measures, *optional = job
         folder = self.folders.get()
         try:
-            (folder / "deck.sp").write_text(deck)
-            # The kit's setup names its model folders through PDK, which may name another kit here.
-            environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder), PDK=KIT)
             log = self.folder / "logs" / f"{name}.log"
             log.parent.mkdir(exist_ok=True)
-            with open(log, "w") as output:
-                process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
-                                           stderr=subprocess.STDOUT, env=environment)
-                _, status, usage = os.wait4(process.pid, 0)
-                process.returncode = os.waitstatus_to_exitcode(status)
-            if transient(deck):
+            returncode = self._simulate(folder, deck, log)
+            moved = stopped_at_the_end(deck, log.read_text()) if returncode != 0 else None
+            if moved:
                 with self.lock:
-                    self.cpu_s += usage.ru_utime + usage.ru_stime
-            if process.returncode != 0:
-                raise CharError(f"{name}: ngspice exited with {process.returncode}")
+                    self.count += 1
+                deck = moved
+                returncode = self._simulate(folder, deck, log)
+            if returncode != 0:
+                # Keep the deck beside its log, because the worker folder takes the next deck.
+                log.with_suffix(".sp").write_text(deck)
+                raise CharError(f"{name}: ngspice exited with {returncode}, deck kept in {log.with_suffix('.sp')}")
             return parse(log.read_text(), measures, name, *optional)
         finally:
             self.folders.put(folder)
+
+    def _simulate(self, folder, deck, log):
+        (folder / "deck.sp").write_text(deck)
+        # The kit's setup names its model folders through PDK, which may name another kit here.
+        environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder), PDK=KIT)
+        with open(log, "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
+                                       stderr=subprocess.STDOUT, env=environment)
+            _, status, usage = os.wait4(process.pid, 0)
+        if transient(deck):
+            with self.lock:
+                self.cpu_s += usage.ru_utime + usage.ru_stime
+        return os.waitstatus_to_exitcode(status)
 
     def run(self, jobs):
         """jobs: (name, deck, measure names[, names that may fail]); returns the measured values in order."""
