@@ -5,9 +5,8 @@ $(error cells/*/ could not be read)
 endif
 CHARACTERISED := $(shell PYTHONPATH=$(CURDIR) python3 -m jedom.definition characterised)
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
-PAIRS := STA_X_X_IN1_X2=sg13g2_inv_2 DOM_N_F_AN2_X1=sg13g2_and2_1
+PAIRS := STA_X_X_IN1_X2=sg13g2_inv_2 DOM_N_F_AN2_X1=sg13g2_and2_1 STA_X_X_DFR_X1=sg13g2_dfrbp_1
 NEIGHBOURS := $(foreach pair,$(PAIRS),$(word 2,$(subst =, ,$(pair))))
-LEAKAGE_ONLY := sg13g2_dfrbp_1
 
 PYTHON := .venv/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
@@ -71,7 +70,7 @@ neighbours: $(foreach pair,$(PAIRS),$(foreach cell,$(subst =, ,$(pair)),build/ex
 	for pair in $(PAIRS); do $(RUN) -m jedom.char.neighbour $${pair%=*} $${pair#*=} || exit 1; done
 
 # TESTS AND SIGN-OFF
-test: all $(NEIGHBOURS:%=build/extracted/%.spice) $(LEAKAGE_ONLY:%=build/extracted/%.spice)
+test: all $(NEIGHBOURS:%=build/extracted/%.spice)
 	$(RUN) -m pytest -q tests
 	signoff run signoff/jedom.toml
 	@echo "signoff/pending:"

@@ -68,8 +68,8 @@ First review
      - 7 by 7 constraint tables at 1 ps needed about 56,000 runs, 260 CPU minutes against a 60-minute CI.
      - high
      - 3 by 3 constraint tables searched to 2 ps from seeded brackets, and a budget of 8,000 runs held by a test.
-     - ``jedom/char/plan.py`` and ``tests/test_plan.py``. The plan counts 7,182 runs for the whole library at three corners. One transient run of the extracted inverter cost 0.27 to 0.31 CPU seconds in ``build/char/cost.json`` of two ``.ci/run`` runs on a clean clone under ``taskset -c 0,1``, and the plan takes the higher.
-     - covered for the count; the constraint search comes with the first flip-flop
+     - ``jedom/char/plan.py`` and ``tests/test_plan.py``. A seeded search runs its seed and steps out from it, and the first row and column of a table get brackets as wide as the slew step. The plan counts 7,902 runs for the whole library at three corners, every seeded bracket holding its answer. ``make`` took 749 runs for STA_X_X_DFR_X1 against its planned 675, because points inside its tables miss their narrow brackets at 1.5 ns data slew. At that overrun the four flip-flops bring the library to about 8,290 runs. One transient run of the extracted inverter cost 0.27 to 0.31 CPU seconds in ``build/char/cost.json`` of two ``.ci/run`` runs on a clean clone under ``taskset -c 0,1``, and the plan takes the higher.
+     - open, in ``todo:budget:char_runs``: the measured count runs over the plan
    * - 10
      - The leakage ratio was 0/0 for cells without devices.
      - low
@@ -98,9 +98,9 @@ The second review read the plan and the specification and simulated nothing. Eac
      - not built yet
    * - 12
      - A setup or hold search that passes on the final value alone settles beside the metastable point, where CLK to Q is well beyond its table.
-     - A search point passes only if the output is correct and CLK to Q lies within 10% of its delay with relaxed data, at the same slews and load.
-     - ``todo:cell:STA_X_X_DFR_X1``
-     - not built yet
+     - A search point passes only if Q and QN end at their levels and each crosses within 10% of its delay with relaxed data, at the same slews and load. ``jedom/char/sequential.py`` applies this to setup, hold, recovery and removal of STA_X_X_DFR_X1, and ``tests/test_sequential.py`` holds the criterion (11% over fails, 9% passes), a bracket that misses, a garbled measurement, and the setup and hold of a rising D at the first table point against sweep decks that print CLK to Q at every step (52 and 30 ps in ``make``, swept 52 and 29 ps). On the same setup sweep a bare final-value window passes down to 0 ps, where CLK to Q is 589 ps against 163 ps relaxed. In ``signoff run signoff/jedom.toml`` the cell works at every sampled constraint and is disturbed 30% short of it, at all three corners.
+     - none
+     - covered
    * - 13
      - The block parks CLK low, so DCLK is high and every domino cell rests in evaluation, while leakage is measured only with the cell's clock low.
      - Domino cells are characterised with their clock pin low and high over every legal input state, and Liberty carries both sets with ``when``. ``jedom/char/leakage.py`` reaches each state by an operating point from the end of a transient, for the characteriser and the ``leakage`` bench, and ``tests/test_leakage.py`` compares one evaluated state with a 2 ms parked transient. In ``signoff run signoff/jedom.toml`` the worst state of DOM_N_F_AN2_X1 is an evaluated one, CLK high with A = 1 and B = 0, at 140.9 pW, and ``leak_AN2`` reads 0.860.
@@ -170,8 +170,9 @@ Review of the newest fixes
    * - 21
      - Long-channel NMOS feedback devices leak four to ten times more.
      - Longer channels only on PMOS feedback devices, and NMOS feedback made weak by two minimum devices in series.
-     - ``todo:cell:STA_X_X_DFR_X1``
-     - not built yet
+     - STA_X_X_DFR_X1 has 0.26 um PMOS feedback devices and pairs of 0.15 by 0.13 um NMOS, held in its schematic by ``tests/test_schematic.py``, which fails a copy with one long NMOS or a minimum-length PMOS. ``leakage.STA_X_X_DFR_X1_ratio`` reads 0.759 in ``signoff run signoff/jedom.toml``.
+     - none
+     - covered
    * - 22
      - The precharge-width script checked the wrong phase at CLKB pins.
      - The phase follows the attribute that the pin carries, with a planted short high phase that must fail.

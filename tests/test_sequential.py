@@ -8,7 +8,7 @@ import pytest
 from jedom import definition as definitions
 from jedom import liberty, verilog
 from jedom.char import cell as cells
-from jedom.char import plan, sequential
+from jedom.char import neighbour, plan, sequential
 from jedom.char.plan import Plan
 from jedom.char.spice import CharError, Runner, corners, parse
 
@@ -39,13 +39,30 @@ def run_search(search, passes):
 def test_wide_bracket_lands_within_the_resolution_above_the_limit():
     found, calls = run_search(sequential.least_passing(-0.4, 0.624), lambda value: value >= 0.0371)
     assert 0.0371 <= found["only"] <= 0.0371 + RESOLUTION
-    assert len(calls) == plan.steps(plan.FIRST_BRACKET_PS)
+    assert len(calls) == plan.steps(plan.FIRST_BRACKET_PS) - 1
+    assert -0.4 not in calls and 0.624 not in calls
 
 
-def test_seeded_bracket_that_holds_the_answer_takes_the_planned_runs():
-    found, calls = run_search(sequential.least_passing(0.030, 0.062, seeded=True), lambda value: value >= 0.0371)
-    assert 0.0371 <= found["only"] <= 0.0371 + RESOLUTION
+@pytest.mark.parametrize("limit, end", [(-0.3995, -0.4), (0.6235, 0.624)])
+def test_wide_bracket_runs_the_end_it_closes_on(limit, end):
+    found, calls = run_search(sequential.least_passing(-0.4, 0.624), lambda value: value >= limit)
+    assert limit <= found["only"] <= limit + RESOLUTION
+    assert len(calls) == plan.steps(plan.FIRST_BRACKET_PS) and calls[-1] == end
+
+
+@pytest.mark.parametrize("limit", [0.0305, 0.0371, 0.0455, 0.0465, 0.0615])
+def test_seeded_bracket_that_holds_the_answer_takes_the_planned_runs(limit):
+    found, calls = run_search(sequential.least_passing(0.030, 0.062, seeded=True), lambda value: value >= limit)
+    assert limit <= found["only"] <= limit + RESOLUTION
     assert len(calls) == plan.steps(plan.SEEDED_BRACKET_PS)
+    assert calls[0] == pytest.approx(0.046)
+
+
+def test_result_lies_one_resolution_above_a_failing_run():
+    for limit in (0.0305, 0.0371, 0.0615, 0.150, -0.100):
+        found, calls = run_search(sequential.least_passing(0.030, 0.062, seeded=True), lambda value: value >= limit)
+        failing = [value for value in calls if value < limit]
+        assert found["only"] in calls and max(failing) >= found["only"] - RESOLUTION - 1e-12
 
 
 @pytest.mark.parametrize("limit", [0.150, -0.100])
@@ -54,6 +71,13 @@ def test_seeded_bracket_that_misses_the_answer_widens_and_finds_it(limit):
     assert limit <= found["only"] <= limit + RESOLUTION
     assert found["only"] not in (0.030, 0.062)
     assert len(calls) > plan.steps(plan.SEEDED_BRACKET_PS)
+
+
+def test_seeded_bracket_wider_than_the_wide_one_steps_up_to_twice_its_span():
+    found, _ = run_search(sequential.least_passing(0.0, 1.32, seeded=True), lambda value: value >= 4.5)
+    assert 4.5 <= found["only"] <= 4.5 + RESOLUTION
+    with pytest.raises(CharError, match="still fails at"):
+        run_search(sequential.least_passing(0.0, 1.32, seeded=True), lambda value: value >= 9.0)
 
 
 @pytest.mark.parametrize("limit, message", [(3.0, "still fails at"), (-3.0, "still passes at")])
@@ -70,7 +94,7 @@ def test_wide_bracket_with_an_end_on_the_wrong_side_fails(passes, message):
 
 
 def test_searches_side_by_side_share_their_runs():
-    limits = {"setup": 0.0371, "hold": 0.0113}
+    limits = {"setup": 0.0371, "hold": 0.0005}
     runs = []
 
     def step(values):
@@ -254,7 +278,7 @@ def test_the_cell_definition_is_a_flip_flop():
 def test_plan_counts_the_flip_flop_as_planned():
     assert plan.from_definition(definitions.load(CELL)) == plan.PLANNED[CELL]
     assert plan.from_definition(definitions.load("seq_good", CASES / "seq_good")) == \
-        Plan(arcs=1, async_arcs=1, constrained=2, widths=3, leakage=1)
+        Plan(arcs=1, async_arcs=1, constrained=2, widths=3, leakage=1, constraint_slews_ps=(10, 80, 400))
 
 
 # VIEWS FROM A STAND-IN RESULT
@@ -449,6 +473,61 @@ def test_seeds_follow_the_row_above_inside_the_table():
     assert sequential.seeds_of(found, 0, 1, ["s"]) == {"s": 0.020}
     assert sequential.seeds_of({(0, 0): {"s": 0.020}}, 1, 0, ["s"]) == {"s": 0.020}
     assert sequential.seeds_of(found, 1, 1, ["s"])["s"] == pytest.approx(0.028)
+
+
+# OUTPUT LOADS
+# Liberty gives each output's delay from its own load, so QN must not slow down when Q is loaded.
+
+OUTPUT_MEASURES = ["heavy_fall", "light_fall", "heavy_rise", "light_rise"]
+
+
+def qn_delays(tmp_path, path):
+    text = (CASES / "dfr_output_loads.sp").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    (values,) = Runner(tmp_path, workers=1).run([("loads", text.replace("$NETLIST", str(path)), OUTPUT_MEASURES)])
+    return values
+
+
+def test_load_on_q_leaves_qn_delay_alone(tmp_path):
+    values = qn_delays(tmp_path, netlist(tmp_path))
+    assert values["heavy_fall"] == pytest.approx(values["light_fall"], rel=0.03)
+    assert values["heavy_rise"] == pytest.approx(values["light_rise"], rel=0.03)
+
+
+def test_qn_driven_from_q_is_caught(tmp_path):
+    text = (ROOT / "cells" / CELL / f"{CELL}.cdl").read_text()
+    text = re.sub(r"^M(P|N)QN QN s2 ", r"M\1QN QN Q ", text, flags=re.M)
+    path = tmp_path / f"{CELL}.spice"
+    path.write_text(re.sub(r"^M", "X", text, flags=re.M))
+    values = qn_delays(tmp_path, path)
+    assert values["heavy_fall"] > 2 * values["light_fall"]
+
+
+# KIT COMPARISON
+
+def test_flop_report_reads_the_reference_point_and_the_first_constraint(capsys):
+    result = json.loads((CASES / "seq_good_result.json").read_text())
+    neighbour.flop_report(load("seq_good"), result, 0.08, 0.012)
+    lines = capsys.readouterr().out.splitlines()
+    arcs = [entry for entry in result["arcs"] if entry["related"] == "CLK"]
+    assert lines[0] == f"seq_good CLK to Q: rise {arcs[0]['cell_rise'][1][1] * 1e3:.1f} ps, fall {arcs[0]['cell_fall'][1][1] * 1e3:.1f} ps"
+    setup = next(entry for entry in result["constraints"] if entry["type"] == "setup_rising")
+    assert f"seq_good setup_rising of D rise: {setup['rise_constraint'][0][0] * 1e3:.1f} ps at slews {setup['slews'][0]} ns" in lines
+    worst = max(result["leakage"], key=lambda item: item["power_pw"])
+    assert lines[-1] == f"seq_good worst leakage: {worst['power_pw']:.1f} pW with {worst['when']}"
+
+
+@pytest.mark.parametrize("powers", [(58.0, 61.0), (61.0, 58.0)])
+def test_flop_report_names_the_leakiest_state_in_either_order(capsys, powers):
+    result = json.loads((CASES / "seq_good_result.json").read_text())
+    result["leakage"] = [{"when": f"state{index}", "power_pw": power} for index, power in enumerate(powers)]
+    neighbour.flop_report(load("seq_good"), result, 0.08, 0.012)
+    assert capsys.readouterr().out.splitlines()[-1] == f"seq_good worst leakage: 61.0 pW with state{powers.index(61.0)}"
+
+
+def test_flop_report_off_the_table_fails():
+    result = json.loads((CASES / "seq_good_result.json").read_text())
+    with pytest.raises(CharError, match="slew 0.18 ns and load 0.012 pF are not both table points"):
+        neighbour.flop_report(load("seq_good"), result, 0.18, 0.012)
 
 
 # ENERGY

@@ -13,6 +13,8 @@ CLOCK_N, CLOCK_P = 0.74, 1.12
 GATE = 0.45
 NAND_N, NAND_P = 0.55, 0.74
 PASS = 0.74
+SLAVE_N, SLAVE_P = 0.3, 0.45
+RESET_P = 0.45
 OUTPUT_N, OUTPUT_P = 0.74, 1.12
 
 # Each net between stages runs on Metal2 at one Metal1 track's height; gates reach it through a pad and a Via1.
@@ -151,11 +153,11 @@ def build(rules=None, template=None):
 
     # SLAVE: INVERTER AND CLOCKED FEEDBACK WITH RN
     slave_n = [8.585, 9.155, 9.465, 10.01, 10.32]
-    slave = cell.mos("n", slave_n, L, NARROW, ["s2", "VSS", None, None, None, "s1"])
+    slave = cell.mos("n", slave_n, L, [SLAVE_N] + [NARROW] * 4, ["s2", "VSS", None, None, None, "s1"])
     slave_p = [8.585, 9.155, 9.85, 10.225]
-    slave_pmos = cell.mos("p", slave_p, [L, L, L, FEEDBACK_LENGTH], NARROW, ["s2", "VDD", "s1", None, "VDD"],
-                          clearance={2: (0.22, 0.0)})
-    gate("s1", [(slave.gates[0], slave_pmos.gates[0])], 8.69)
+    slave_pmos = cell.mos("p", slave_p, [L, L, L, FEEDBACK_LENGTH], [SLAVE_P, RESET_P, NARROW, NARROW],
+                          ["s2", "VDD", "s1", None, "VDD"], clearance={2: (0.22, 0.0)})
+    gate("s1", [(slave.gates[0], slave_pmos.gates[0])], 8.70)
     gate("RN", [(slave.gates[1], slave_pmos.gates[1])], slave_n[1])
     gate("cn", [(slave.gates[2], None)], 9.55)
     gate("s2", [(slave.gates[3], slave_pmos.gates[3]), (slave.gates[4], None)], snap((slave_n[3] + slave_n[4]) / 2))
@@ -168,7 +170,7 @@ def build(rules=None, template=None):
     to_rails(slave_pmos, "VDD")
 
     # OUTPUTS
-    # Q drives QN, so no output net crosses the other's column.
+    # QN is driven from s2, not from Q, so that each output's delay depends on its own load only.
     output = [11.535, 12.045]
     output_n = cell.mos("n", output, L, OUTPUT_N, ["Q", "VSS", "QN"], clearance={2: (0.22, 0.0)})
     output_p = cell.mos("p", output, L, OUTPUT_P, ["Q", "VDD", "QN"], clearance={2: (0.22, 0.0)})
@@ -179,9 +181,11 @@ def build(rules=None, template=None):
     cell.metal2(s1_drop - width, output_s1.cy - width, s1_drop + width, level("s1") + width)
     cell.metal2(s1_drop - width, output_s1.cy - width, output_s1.cx + width, output_s1.cy + width)
     vias["s1"].append((s1_drop, level("s1")))
-    q_gate = cell.gate_strap([(output_n.gates[1], output_p.gates[1])], LEVEL["cn"], 11.93)
+    s2_gate = cell.gate_strap([(output_n.gates[1], output_p.gates[1])], LEVEL["cn"], 11.93)
+    keep("s2", cell.via1(s2_gate.cx, s2_gate.cy, "y", alone=True))
+    cell.metal2(s2_gate.cx - width, level("s2") - width, s2_gate.cx + width, s2_gate.cy + width)
+    vias["s2"].append((s2_gate.cx, level("s2")))
     q_wire = join("Q", output_n.strips["Q"][0], output_p.strips["Q"][0])
-    metal("Q", q_wire.x0, q_gate.y0, q_gate.x1 + rules["M1.c1"], q_gate.y1)
     cell.signal_pin("Q", 7, 23, x1=q_wire.x1)
     qn_wire = join("QN", output_n.strips["QN"][0], output_p.strips["QN"][0])
     cell.signal_pin("QN", 7, 25, x0=qn_wire.x0)

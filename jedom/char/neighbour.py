@@ -6,12 +6,13 @@ from pathlib import Path
 
 from jedom import liberty
 from jedom.char import cell as cells
-from jedom.char import combinational, leakage
+from jedom.char import combinational, leakage, sequential
 from jedom.char.cell import Arc
 from jedom.char.spice import CharError, Runner, corners
 from jedom.liberty import LibertyError
 
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+KIT_DEFINITIONS = Path("kit")
 
 
 def kit_spec(name, root, corner):
@@ -44,6 +45,29 @@ def report(spec, result):
     print(f"{spec.name} worst leakage: {worst['power_pw']:.1f} pW with {worst['when']}")
 
 
+def flop_report(spec, result, slew, load):
+    """Clock arcs at the reference slew and load, constraints at the first table point, widths, capacitance and leakage."""
+    try:
+        row, column = result["slews"].index(slew), result["loads"].index(load)
+    except ValueError:
+        raise CharError(f"{spec.name}: slew {slew} ns and load {load} pF are not both table points") from None
+    for arc in result["arcs"]:
+        if arc["related"] == spec.ff.clock:
+            edges = ", ".join(f"{edge} {arc[f'cell_{edge}'][row][column] * 1e3:.1f} ps" for edge in arc["edges"])
+            print(f"{spec.name} {arc['related']} to {arc['pin']}: {edges}")
+    for entry in result["constraints"]:
+        for edge in ("rise", "fall"):
+            if f"{edge}_constraint" in entry:
+                value = entry[f"{edge}_constraint"][0][0] * 1e3
+                print(f"{spec.name} {entry['type']} of {entry['pin']} {edge}: {value:.1f} ps at slews {entry['slews'][0]} ns")
+    for width in result["widths"]:
+        print(f"{spec.name} pulse width of {width['pin']} {width['level']}: {width['ns'] * 1e3:.1f} ps")
+    for pin, caps in result["capacitance"].items():
+        print(f"{spec.name} capacitance of {pin}: {max(caps.values()) * 1e3:.2f} fF")
+    worst = max(result["leakage"], key=lambda item: item["power_pw"])
+    print(f"{spec.name} worst leakage: {worst['power_pw']:.1f} pW with {worst['when']}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jedom.char.neighbour")
     parser.add_argument("cell")
@@ -58,15 +82,28 @@ def main(argv=None):
     if corner is None:
         raise CharError(f"no corner {args.corner}")
     ours = cells.load(args.cell)
-    kit = kit_spec(args.kit_cell, os.environ.get("PDK_ROOT", ""), corner.name)
     runner = Runner(Path("build/neighbour") / args.cell)
     print(f"{corner.name}, input slew {args.slew} ns, load {args.load} pF")
+
+    # Flip-flops run their full tables, the kit's from its definition in kit/
+    if ours.ff:
+        kit = cells.load(args.kit_cell, KIT_DEFINITIONS / args.kit_cell)
+        for spec in (ours, kit):
+            result = sequential.characterise(spec, corner, netlist_of(spec, args.extracted), runner)
+            flop_report(spec, result, args.slew, args.load)
+        return
+
+    kit = kit_spec(args.kit_cell, os.environ.get("PDK_ROOT", ""), corner.name)
     for spec in (ours, kit):
-        netlist = Path(args.extracted) / f"{spec.name}.spice"
-        if not netlist.is_file():
-            raise CharError(f"{netlist} is missing")
         spec.slews, spec.loads = [args.slew], [args.load]
-        report(spec, combinational.characterise(spec, corner, netlist, runner, reference=(0, 0)))
+        report(spec, combinational.characterise(spec, corner, netlist_of(spec, args.extracted), runner, reference=(0, 0)))
+
+
+def netlist_of(spec, folder):
+    netlist = Path(folder) / f"{spec.name}.spice"
+    if not netlist.is_file():
+        raise CharError(f"{netlist} is missing")
+    return netlist
 
 
 if __name__ == "__main__":

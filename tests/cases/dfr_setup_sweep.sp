@@ -20,7 +20,7 @@ Cqn qn 0 0.0005p
 * s = 1 ns is the relaxed capture; each step prints when Q and QN last crossed 0.6 V and where they ended,
 * under a name that holds s + 20 ps so that it stays positive
 .control
-foreach step 1020 70 68 66 64 62 60 58 56 54 52 50 49 48 47 46 45 44 43 42 41 40 39 38 37 36 35 34 33 32 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
+foreach step 1020 100 95 90 86 82 80 78 76 74 72 70 68 66 64 62 60 58 56 54 52 50 49 48 47 46 45 44 43 42 41 40 39 38 37 36 35 34 33 32 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   let value = ($step - 20) * 1e-12
   alterparam s = $&value
   reset

@@ -9,7 +9,7 @@ On a fresh machine, from the repository root:
     make          # Python environment, GDS, LEF, extraction, characterisation, Liberty, Verilog
     make test     # kit neighbours' netlists, pytest, then signoff run on every configuration, then the pending list
 
-`make views` copies the rebuilt LEF, Verilog and Liberty over the committed ones after a change that moves them. `make neighbours` runs each cell and its kit neighbour (`sg13g2_inv_2`, `sg13g2_and2_1`) through the same characterisation for comparison. Each cell's `notes.md` has the figures.
+`make views` copies the rebuilt LEF, Verilog and Liberty over the committed ones after a change that moves them. `make neighbours` runs each cell and its kit neighbour (`sg13g2_inv_2`, `sg13g2_and2_1`, `sg13g2_dfrbp_1`) through the same characterisation for comparison. The kit's flip-flop is described for our characteriser in `kit/`. Each cell's `notes.md` has the figures.
 
 ## Tools
 
@@ -39,5 +39,6 @@ A cell is a folder `cells/CELL/` with its definition, generator and hand-written
 | `lib/` | Liberty at the three corners |
 | `signoff/` | signoff configuration, the locked limits and the pending list |
 | `benches/` | ngspice decks that signoff runs at every corner, each printing the figures that the spec rows bind |
+| `kit/` | definitions of kit cells that `make neighbours` characterises as flip-flops |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, files copied from elsewhere in `tests/fixtures/`, fault patches in `tests/faults/` |
 | `doc/` | design review table |
