@@ -160,6 +160,14 @@ def test_each_worker_has_its_own_single_thread_setup(tmp_path):
         assert "set num_threads=1" in path.read_text().splitlines()
 
 
+def test_workers_default_to_the_cores_this_process_may_use(tmp_path, monkeypatch):
+    monkeypatch.delenv("JEDOM_WORKERS", raising=False)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    assert Runner(tmp_path, workers=None).workers == 2
+    monkeypatch.setenv("JEDOM_WORKERS", "3")
+    assert Runner(tmp_path / "three", workers=None).workers == 3
+
+
 def test_worker_setup_sources_the_kit_setup(tmp_path):
     Runner(tmp_path, workers=1)
     kit_setup = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"

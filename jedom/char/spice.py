@@ -132,7 +132,8 @@ class Runner:
 
     def __init__(self, folder, workers=None):
         self.folder = Path(folder)
-        self.workers = workers or int(os.environ.get("JEDOM_WORKERS", 0)) or os.cpu_count() or 1
+        # Under taskset the cores this process may use, not the machine's, set the default.
+        self.workers = workers or int(os.environ.get("JEDOM_WORKERS", 0)) or len(os.sched_getaffinity(0)) or 1
         self.count = 0
         self.cpu_s = 0.0
         self.lock = threading.Lock()
