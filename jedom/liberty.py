@@ -115,32 +115,16 @@ SEQUENTIAL_TEMPLATES = [
 def cell_group(spec, result, area):
     if spec.ff:
         return flip_flop_group(spec, result, area)
-    lines = [f"  cell ({spec.name}) {{", f"    area : {number(area)};"]
-    if spec.footprint:
-        lines.append(f'    cell_footprint : "{spec.footprint}";')
-    leakage = result["leakage"]
-    lines.append(f"    cell_leakage_power : {number(statistics.fmean(item['power_pw'] for item in leakage))};")
-    for item in leakage:
-        lines += ["    leakage_power () {", f"      value : {number(item['power_pw'])};",
-                  f'      when : "{item["when"]}";', "    }"]
-
+    lines = opening_lines(spec, result, area)
     slews, loads = result["slews"], result["loads"]
     widths = {item["pin"]: item for item in result.get("widths", [])}
     for pin in spec.inputs:
-        caps = result["capacitance"][pin]
-        lines += [f"    pin ({pin}) {{", "      direction : input;",
-                  f"      capacitance : {number((caps['rise'] + caps['fall']) / 2)};",
-                  f"      rise_capacitance : {number(caps['rise'])};",
-                  f"      fall_capacitance : {number(caps['fall'])};",
-                  f"      max_transition : {number(slews[-1])};"]
+        lines += input_lines(pin, result["capacitance"][pin], slews)
         if pin in widths:
             lines.append(f"      {WIDTHS[widths[pin]['level']]} : {number(widths[pin]['ns'])};")
         lines.append("    }")
     for pin in spec.outputs:
-        lines += [f"    pin ({pin}) {{", "      direction : output;",
-                  f'      function : "{spec.functions[pin]}";',
-                  f"      max_capacitance : {number(loads[-1])};",
-                  f"      max_transition : {number(slews[-1])};"]
+        lines += output_lines(spec, pin, slews, loads)
         for arc in (a for a in result["arcs"] if a["pin"] == pin):
             lines += ["      timing () {", f'        related_pin : "{arc["related"]}";',
                       f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
@@ -156,7 +140,31 @@ def cell_group(spec, result, area):
     return lines
 
 
-# FLIP-FLOPS
+# SHARED GROUPS
+
+def opening_lines(spec, result, area):
+    lines = [f"  cell ({spec.name}) {{", f"    area : {number(area)};"]
+    if spec.footprint:
+        lines.append(f'    cell_footprint : "{spec.footprint}";')
+    return lines + leakage_lines(spec, result)
+
+
+def input_lines(pin, caps, slews, clock=False):
+    """An input pin's group up to its capacitances and slew limit, left open."""
+    lines = [f"    pin ({pin}) {{", "      direction : input;"] + (["      clock : true;"] if clock else [])
+    return lines + [f"      capacitance : {number((caps['rise'] + caps['fall']) / 2)};",
+                    f"      rise_capacitance : {number(caps['rise'])};",
+                    f"      fall_capacitance : {number(caps['fall'])};",
+                    f"      max_transition : {number(slews[-1])};"]
+
+
+def output_lines(spec, pin, slews, loads):
+    """An output pin's group up to its function and limits, left open."""
+    return [f"    pin ({pin}) {{", "      direction : output;",
+            f'      function : "{spec.functions[pin]}";',
+            f"      max_capacitance : {number(loads[-1])};",
+            f"      max_transition : {number(slews[-1])};"]
+
 
 def leakage_lines(spec, result):
     """cell_leakage_power and a leakage_power group for each state; a cell without states stops."""
@@ -212,35 +220,21 @@ def arc_lines(arc, slews, loads, indent):
 
 
 def flip_flop_group(spec, result, area):
-    lines = [f"  cell ({spec.name}) {{", f"    area : {number(area)};"]
-    if spec.footprint:
-        lines.append(f'    cell_footprint : "{spec.footprint}";')
-    lines += leakage_lines(spec, result)
+    lines = opening_lines(spec, result, area)
     lines += ff_lines(spec)
-
     slews, loads = result["slews"], result["loads"]
     widths = {}
     for item in result["widths"]:
         widths.setdefault(item["pin"], []).append(item)
     for pin in spec.inputs:
-        caps = result["capacitance"][pin]
-        lines += [f"    pin ({pin}) {{", "      direction : input;"]
-        if pin == spec.ff.clock:
-            lines.append("      clock : true;")
-        lines += [f"      capacitance : {number((caps['rise'] + caps['fall']) / 2)};",
-                  f"      rise_capacitance : {number(caps['rise'])};",
-                  f"      fall_capacitance : {number(caps['fall'])};",
-                  f"      max_transition : {number(slews[-1])};"]
+        lines += input_lines(pin, result["capacitance"][pin], slews, clock=pin == spec.ff.clock)
         for item in widths.get(pin, []):
             lines.append(f"      {WIDTHS[item['level']]} : {number(item['ns'])};")
         for entry in (entry for entry in result["constraints"] if entry["pin"] == pin):
             lines += constraint_lines(entry, 6)
         lines.append("    }")
     for pin in spec.outputs:
-        lines += [f"    pin ({pin}) {{", "      direction : output;",
-                  f'      function : "{spec.functions[pin]}";',
-                  f"      max_capacitance : {number(loads[-1])};",
-                  f"      max_transition : {number(slews[-1])};"]
+        lines += output_lines(spec, pin, slews, loads)
         for arc in (arc for arc in result["arcs"] if arc["pin"] == pin):
             lines += arc_lines(arc, slews, loads, 6)
         lines.append("    }")
