@@ -66,7 +66,7 @@ views: all
 build/extracted/sg13g2_%.spice:
 	signoff extract signoff/jedom.toml sg13g2_$*
 
-neighbours: $(foreach pair,$(PAIRS),$(foreach cell,$(subst =, ,$(pair)),build/extracted/$(cell).spice))
+neighbours: build/char/stamp $(foreach pair,$(PAIRS),$(foreach cell,$(subst =, ,$(pair)),build/extracted/$(cell).spice))
 	for pair in $(PAIRS); do $(RUN) -m jedom.char.neighbour $${pair%=*} $${pair#*=} || exit 1; done
 
 # TESTS AND SIGN-OFF

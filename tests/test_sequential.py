@@ -530,6 +530,21 @@ def test_flop_report_off_the_table_fails():
         neighbour.flop_report(load("seq_good"), result, 0.18, 0.012)
 
 
+def test_our_flip_flop_result_is_read_from_make(tmp_path):
+    (tmp_path / "typ_1p20V_25C").mkdir()
+    (tmp_path / "typ_1p20V_25C" / "CELL.json").write_text('{"cell": "CELL"}')
+    assert neighbour.our_result(tmp_path, "typ_1p20V_25C", "CELL") == {"cell": "CELL"}
+
+
+@pytest.mark.parametrize("text, message", [(None, "is missing; run make first"), ('{"cell": ', "cannot be read")])
+def test_missing_or_garbled_result_of_make_fails(tmp_path, text, message):
+    (tmp_path / "typ_1p20V_25C").mkdir()
+    if text is not None:
+        (tmp_path / "typ_1p20V_25C" / "CELL.json").write_text(text)
+    with pytest.raises(CharError, match=message):
+        neighbour.our_result(tmp_path, "typ_1p20V_25C", "CELL")
+
+
 # ENERGY
 
 def test_energy_takes_the_load_and_the_leakage_out_of_the_supply_charge():

@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import json
 import os
 import sys
 from pathlib import Path
@@ -76,6 +77,7 @@ def main(argv=None):
     parser.add_argument("--load", type=float, default=0.012)
     parser.add_argument("--corner", default="typ_1p20V_25C")
     parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--char", default="build/char", help="folder of the characterisation that make wrote")
     args = parser.parse_args(argv)
 
     corner = next((c for c in corners() if c.name == args.corner), None)
@@ -85,18 +87,28 @@ def main(argv=None):
     runner = Runner(Path("build/neighbour") / args.cell)
     print(f"{corner.name}, input slew {args.slew} ns, load {args.load} pF")
 
-    # Flip-flops run their full tables, the kit's from its definition in kit/
+    # Our flip-flop's tables come from make, and the kit's run here from its definition in kit/
     if ours.ff:
+        flop_report(ours, our_result(args.char, corner.name, ours.name), args.slew, args.load)
         kit = cells.load(args.kit_cell, KIT_DEFINITIONS / args.kit_cell)
-        for spec in (ours, kit):
-            result = sequential.characterise(spec, corner, netlist_of(spec, args.extracted), runner)
-            flop_report(spec, result, args.slew, args.load)
+        flop_report(kit, sequential.characterise(kit, corner, netlist_of(kit, args.extracted), runner),
+                    args.slew, args.load)
         return
 
     kit = kit_spec(args.kit_cell, os.environ.get("PDK_ROOT", ""), corner.name)
     for spec in (ours, kit):
         spec.slews, spec.loads = [args.slew], [args.load]
         report(spec, combinational.characterise(spec, corner, netlist_of(spec, args.extracted), runner, reference=(0, 0)))
+
+
+def our_result(folder, corner, name):
+    path = Path(folder) / corner / f"{name}.json"
+    if not path.is_file():
+        raise CharError(f"{path} is missing; run make first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CharError(f"{path} cannot be read: {error}") from None
 
 
 def netlist_of(spec, folder):

@@ -54,7 +54,7 @@ D and RN have their pins on the lowest track, CLK on track 4 and Q and QN on tra
 
 ## Figures beside the kit
 
-`make neighbours` runs both flip-flops through the same sequential characterisation, on the netlists that `signoff extract` wrote, at the typical corner. The kit's cell is described for the characteriser in `kit/sg13g2_dfrbp_1/`. Delays are read at an 80 ps input slew and a 12 fF load, and constraints at the first table point, 10 ps on both pins.
+`make neighbours` takes our figures from the characterisation that `make` wrote and runs the kit's cell through the same sequential characterisation, both on the netlists that `signoff extract` wrote, at the typical corner. The kit's cell is described for the characteriser in `kit/sg13g2_dfrbp_1/`. Delays are read at an 80 ps input slew and a 12 fF load, and constraints at the first table point, 10 ps on both pins.
 
 | figure | STA_X_X_DFR_X1 | sg13g2_dfrbp_1 |
 |---|---|---|
