@@ -536,7 +536,7 @@ def test_our_flip_flop_result_is_read_from_make(tmp_path):
     assert neighbour.our_result(tmp_path, "typ_1p20V_25C", "CELL") == {"cell": "CELL"}
 
 
-@pytest.mark.parametrize("text, message", [(None, "is missing; run make first"), ('{"cell": ', "cannot be read")])
+@pytest.mark.parametrize("text, message", [(None, "CELL result of make .* is missing"), ('{"cell": ', "does not parse")])
 def test_missing_or_garbled_result_of_make_fails(tmp_path, text, message):
     (tmp_path / "typ_1p20V_25C").mkdir()
     if text is not None:

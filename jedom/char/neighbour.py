@@ -1,11 +1,11 @@
 import argparse
 import dataclasses
-import json
 import os
 import sys
 from pathlib import Path
 
 from jedom import liberty
+from jedom.files import read_json
 from jedom.char import cell as cells
 from jedom.char import combinational, leakage, sequential
 from jedom.char.cell import Arc
@@ -102,13 +102,7 @@ def main(argv=None):
 
 
 def our_result(folder, corner, name):
-    path = Path(folder) / corner / f"{name}.json"
-    if not path.is_file():
-        raise CharError(f"{path} is missing; run make first")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise CharError(f"{path} cannot be read: {error}") from None
+    return read_json(Path(folder) / corner / f"{name}.json", CharError, f"{name} result of make")
 
 
 def netlist_of(spec, folder):
