@@ -25,13 +25,12 @@ CONSTRAINT_SLEWS_PS = (10, 180, 1500)
 # The setup of an input rule is searched at both ends of the data slew range.
 SETUP_SEARCHES = 2
 
-# CPU seconds of one transient run, user and system. The inverter's is the higher of two
-# readings of build/char/cost.json from `.ci/run` on a clean clone under taskset -c 0,1, on
-# the extracted STA_X_X_IN1_X2 at three corners. The flip-flop's is the by_cell entry of
-# build/char/cost.json from `make` with JEDOM_WORKERS=6, on the extracted STA_X_X_DFR_X1 at
-# three corners, while a second characterisation ran two more workers on the same eight
-# cores; its searches run up to six copies of the cell in one deck.
-MEASURED_CPU_S = {"STA_X_X_IN1_X2": 0.31, "STA_X_X_DFR_X1": 5.86}
+# CPU seconds of one transient run, user and system, from build/char/cost.json of `.ci/run`
+# on a clean clone under taskset -c 0,1, at three corners. The inverter's is the higher of
+# two readings on the extracted STA_X_X_IN1_X2. The flip-flop's is the by_cell entry of the
+# extracted STA_X_X_DFR_X1, 4,289 CPU s over 749 runs; its searches run up to six copies of
+# the cell in one deck, with a step of 2 ps around the sharpest edges.
+MEASURED_CPU_S = {"STA_X_X_IN1_X2": 0.31, "STA_X_X_DFR_X1": 5.73}
 
 
 @dataclass(frozen=True)

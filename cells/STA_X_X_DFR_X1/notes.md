@@ -73,7 +73,7 @@ Our worst state is CLK high with D = 0 and Q = 1. The kit's is CLK low with D = 
 The sum of setup and hold, the window in which D must be still, is 82 ps for our cell against 162 ps for the kit's. We pay for it in three places.
 
 - D drives TG1 directly, so its capacitance is 3.7 times the kit's. We have not tried an input inverter, which would cost about three sites.
-- QN comes two stages after s1, where the kit's Q_N comes one stage after its slave, so our QN is 1.5 to 1.7 times slower.
+- QN comes two stages after s1, through s2 and its driver, and is 1.5 to 1.7 times slower than the kit's Q_N.
 - The cell is 1.14 times the kit's area.
 
 ## Timing checks
@@ -95,4 +95,6 @@ A search point passes when Q and QN reach their levels within 10% of VDD and eac
 
 ## Run count
 
-`make` took 749 transient runs for this cell at three corners, against 675 that `jedom/char/plan.py` counts for it. Each table's first row and column landed within their seeded brackets. The points inside the table missed their narrow brackets at 1.5 ns data slew, where the constraint bends away from the sum of its neighbours' steps, and each such point took two to eight runs more.
+`make` took 749 transient runs for this cell at three corners, against 675 that `jedom/char/plan.py` counts for it. The first row and column of each table landed within their seeded brackets at the typical and fast corners, and the first step along each row missed by two runs at the slow corner. Most points inside the tables missed their narrow brackets, by most at 1.5 ns data slew, where the constraint bends away from the sum of its neighbours' steps. Such a point took two to eight runs more than planned.
+
+In `.ci/run` on a clean clone under `taskset -c 0,1` the same 749 runs took 4,289 CPU s, 5.73 s a run, which `jedom/char/plan.py` keeps beside its count.
