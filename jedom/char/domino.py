@@ -1,8 +1,8 @@
 from concurrent.futures import ThreadPoolExecutor
 
 from jedom.char import plan
-from jedom.char.sequential import least_passing
 from jedom.char.combinational import REFERENCE, drivers, instance, node, pwl, ramp, step, supplies
+from jedom.char.sequential import least_passing
 from jedom.char.spice import TRIP_MIDDLE, CharError, header
 
 # Shares of VDD and of the relaxed delay within which an output counts as correct

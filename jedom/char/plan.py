@@ -67,8 +67,8 @@ def seeded_bracket_ps(slews_ps, i, j):
 
     Along the first row or column the seed is the neighbour's result one slew step away,
     and a constraint moves by up to half that step either way, so the bracket spans the
-    step. Inside the table the seed is extrapolated from three neighbours and the narrow
-    bracket serves.
+    step. Inside the table the seed is extrapolated from three neighbours and the plan
+    counts the narrow bracket, which the flip-flop's points at the slowest data slew miss.
     """
     if (i, j) == (0, 0):
         raise ValueError("the first point of a table has no seed")

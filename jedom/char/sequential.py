@@ -12,7 +12,6 @@ DELAY_BAND = 0.1
 
 RESOLUTION_NS = plan.RESOLUTION_PS / 1000
 FIRST_BRACKET_NS = plan.FIRST_BRACKET_PS / 1000
-SEEDED_BRACKET_NS = plan.SEEDED_BRACKET_PS / 1000
 WIDTH_BRACKET_NS = plan.WIDTH_BRACKET_PS / 1000
 
 # A constraint's first bracket starts 0.4 ns on its failing side of the clock edge, where
@@ -581,8 +580,8 @@ def judge(spec, vdd, values, cases, captures, middle, relaxed):
 
 def constraint_point(spec, corner, netlist, runner, builder, cases, slews, seeds, tag, bracket_ns):
     """Searches every case at one table point side by side, the relaxed copies in the first
-    run only. seeds None starts from the wide bracket, and seeds otherwise sit in the middle of
-    a bracket of bracket_ns. Returns the results and the relaxed captures."""
+    run only. seeds None starts from the wide bracket and ignores bracket_ns, and seeds otherwise
+    sit in the middle of a bracket of bracket_ns. Returns the results and the relaxed captures."""
     constrained_slew, clock_slew = slews
     load = spec.loads[0]
     searches = {}
@@ -646,7 +645,7 @@ def constraint_table(spec, corner, netlist, runner, builder, cases, tag):
         for needed in seed_points(i, j):
             futures[needed].result()
         if (i, j) == (0, 0):
-            seeds, bracket = None, SEEDED_BRACKET_NS
+            seeds, bracket = None, None
         else:
             seeds, bracket = seeds_of(found, i, j, cases), plan.seeded_bracket_ps(slews_ps, i, j) / 1000
         found[(i, j)], relaxed[(i, j)] = constraint_point(spec, corner, netlist, runner, builder, cases,
