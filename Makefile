@@ -5,7 +5,7 @@ $(error cells/*/ could not be read)
 endif
 CHARACTERISED := $(shell PYTHONPATH=$(CURDIR) python3 -m jedom.definition characterised)
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
-PAIRS := STA_X_X_IN1_X2=sg13g2_inv_2 DOM_N_F_AN2_X1=sg13g2_and2_1 STA_X_X_DFR_X1=sg13g2_dfrbp_1
+PAIRS := STA_X_X_IN1_X2=sg13g2_inv_2 DOM_N_F_AN2_X1=sg13g2_and2_1 STA_X_X_DFR_X1=sg13g2_dfrbp_1 STA_X_X_BU1_X4=sg13g2_buf_4
 NEIGHBOURS := $(foreach pair,$(PAIRS),$(word 2,$(subst =, ,$(pair))))
 
 PYTHON := .venv/bin/python
@@ -65,19 +65,19 @@ build/block/template.tcl: tech/template.toml jedom/template.py .venv/stamp
 	mkdir -p build/block
 	$(RUN) -m jedom.template tcl > $@
 
-$(BLOCK).odb $(BLOCK).def $(BLOCK).spef &: $(BLOCK).v build/block/template.tcl block/flow.tcl block/jedom_block.sdc $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) tech/jedom_site.lef lib/jedom_typ_1p20V_25C.lib
+$(BLOCK).odb $(BLOCK).def $(BLOCK).spef $(BLOCK)_final.v &: $(BLOCK).v build/block/template.tcl block/flow.tcl block/final_netlist.tcl block/jedom_block.sdc $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) tech/jedom_site.lef lib/jedom_typ_1p20V_25C.lib
 	cd build/block && openroad -no_init -exit $(CURDIR)/block/flow.tcl > flow.log 2>&1 || { tail -20 flow.log; exit 1; }
+	openroad -no_init -exit block/final_netlist.tcl > build/block/final_netlist.log 2>&1 || { tail -20 build/block/final_netlist.log; exit 1; }
 
 $(BLOCK).gds: $(BLOCK).def block/stream.py $(GDS)
 	klayout -zz -r block/stream.py -rd routed=$(BLOCK).def -rd layouts=build/gds -rd output=$@
 
 # BLOCK TIMING
-# The flow changes no logic, so the netlist it was given carries the routed parasitics.
 STA_REPORTS := $(CORNERS:%=build/block/sta/%/arrivals.rpt)
 
-build/block/sta/%/arrivals.rpt: $(BLOCK).v $(BLOCK).spef block/sta.tcl block/jedom_block.sdc lib/jedom_%.lib
+build/block/sta/%/arrivals.rpt: $(BLOCK)_final.v $(BLOCK).spef block/sta.tcl block/jedom_block.sdc lib/jedom_%.lib
 	mkdir -p $(@D)
-	CORNER=$* NETLIST=$(BLOCK).v SPEF=$(BLOCK).spef SDC=block/jedom_block.sdc REPORTS=$(@D) \
+	CORNER=$* NETLIST=$(BLOCK)_final.v SPEF=$(BLOCK).spef SDC=block/jedom_block.sdc REPORTS=$(@D) \
 	  sta -no_init -no_splash -exit block/sta.tcl > $(@D)/sta.log 2>&1 || { tail -20 $(@D)/sta.log; exit 1; }
 
 # COMMITTED VIEWS

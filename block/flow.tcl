@@ -26,7 +26,7 @@ read_sdc [file join $root block jedom_block.sdc]
 # The core corner sits on the grid of the site width and the Metal1 pitch, so the template's
 # vertical tracks and Metal1 signal tracks of every row, flipped or not, fall on the tracks below.
 set columns 120
-set rows 15
+set rows 17
 set margin_x [expr {10 * $site_width}]
 set margin_y $site_height
 set core_x1 [expr {$margin_x + $columns * $site_width}]
@@ -65,6 +65,24 @@ if {[catch {check_placement -verbose} problem]} {
   stop "placement: $problem"
 }
 
+# CLOCK TREE
+# The tree is built on clk alone, so the DCLK inverters are its sinks beside the flops' CLK pins.
+# Left to itself the tree builder also buffers each DCLK net and then pads the flops' branches to
+# balance the two, which delays DCLK past the launching flops' Q and breaks the domino input rule.
+set_wire_rc -clock -layer Metal3
+set_wire_rc -signal -layer Metal2
+clock_tree_synthesis -clk_nets clk -buf_list STA_X_X_BU1_X4 -root_buf STA_X_X_BU1_X4 \
+  -sink_clustering_enable -repair_clock_nets
+estimate_parasitics -placement
+report_clock_skew
+detailed_placement
+if {[catch {check_placement -verbose} problem]} {
+  stop "placement after the clock tree: $problem"
+}
+
+# The tree's buffers arrive after the first global connection, so their supply pins are joined again.
+global_connect
+
 # ROUTING
 set_routing_layers -signal Metal2-Metal5
 global_route -congestion_iterations 50
@@ -75,7 +93,7 @@ if {$violations != 0} {
 }
 
 # FILL
-filler_placement {PHY_X_X_FILL_X2 PHY_X_X_FILL_X1}
+filler_placement {PHY_X_X_FILL_X8 PHY_X_X_FILL_X4 PHY_X_X_FILL_X2 PHY_X_X_FILL_X1}
 if {[catch {check_placement -verbose} problem]} {
   stop "fill: $problem"
 }

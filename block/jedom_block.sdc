@@ -1,5 +1,4 @@
 # CLOCK
-# No clock tree exists yet, so the clock is propagated through the routed clock nets as they are.
 create_clock -name clk -period 2.5 [get_ports clk]
 set_propagated_clock [all_clocks]
 

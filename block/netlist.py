@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -9,8 +10,11 @@ INPUTS = ("clk", "rn", "din")
 FLOP = "STA_X_X_DFR_X1"
 DOMINO = "DOM_N_F_AN2_X1"
 INVERTER = "STA_X_X_IN1_X2"
+BUFFER = "STA_X_X_BU1_X4"
+TIE = "STA_X_X_TIE_X1"
 CHAIN = 32
 LIMIT = 500
+CONSTANT = re.compile(r"\d*'[bBhHdD][01xXzZ]+|[01]")
 
 
 class NetlistError(Exception):
@@ -18,7 +22,8 @@ class NetlistError(Exception):
 
 
 def instances(chain=CHAIN):
-    """(cell, instance, {pin: net}) for the chain, both domino levels, the capture flops and DCLK."""
+    """(cell, instance, {pin: net}) for the chain, both domino levels, the capture flops, DCLK, the
+    output buffers and the spare cells with their tie cell."""
     if chain < 4 or chain % 4:
         raise NetlistError(f"a chain of {chain} flip-flops does not pair into two domino levels")
     placed = []
@@ -43,10 +48,20 @@ def instances(chain=CHAIN):
         placed.append((DOMINO, f"second_{index}", {"A": f"first_y[{2 * index}]", "B": f"first_y[{2 * index + 1}]",
                                                     "CLK": f"dclk[{index // 2}]", "Y": f"second_y[{index}]"}))
 
-    # CAPTURE FLOPS
+    # CAPTURE FLOPS AND OUTPUT BUFFERS
     for index in range(chain // 4):
         placed.append((FLOP, f"capture_{index}", {"D": f"second_y[{index}]", "CLK": "clk", "RN": "rn",
-                                                   "Q": f"dout[{index}]", "QN": None}))
+                                                   "Q": f"capture_q[{index}]", "QN": None}))
+        placed.append((BUFFER, f"output_buffer_{index}", {"A": f"capture_q[{index}]", "Y": f"dout[{index}]"}))
+
+    # SPARE CELLS
+    # One of each logic cell is left in the block for later metal fixes. Their inputs are held by a
+    # tie cell and never by a rail, and the spare flop's clock is held low, so it never toggles.
+    placed.append((TIE, "tie_0", {"HI": "tie_hi", "LO": "tie_lo"}))
+    placed.append((FLOP, "spare_flop", {"D": "tie_lo", "CLK": "tie_lo", "RN": "tie_hi", "Q": None, "QN": None}))
+    placed.append((DOMINO, "spare_domino", {"A": "tie_lo", "B": "tie_lo", "CLK": "tie_lo", "Y": None}))
+    placed.append((INVERTER, "spare_inverter", {"A": "tie_lo", "Y": None}))
+    placed.append((BUFFER, "spare_buffer", {"A": "tie_lo", "Y": None}))
     return placed
 
 
@@ -64,6 +79,10 @@ def check(placed):
         for pin, direction in signals.items():
             if pin not in pins:
                 raise NetlistError(f"{name}: pin {pin} of {cell} is not given")
+            if direction == "input" and not pins[pin]:
+                raise NetlistError(f"{name}: input {pin} of {cell} floats")
+            if direction == "input" and CONSTANT.fullmatch(pins[pin]):
+                raise NetlistError(f"{name}: input {pin} of {cell} is tied to {pins[pin]}, not to a tie cell")
             if direction == "output" and pins[pin]:
                 if pins[pin] in drivers:
                     raise NetlistError(f"net {pins[pin]} is driven by {drivers[pins[pin]]} and {name}")
@@ -101,6 +120,9 @@ def verilog(placed, chain=CHAIN):
     for base in sorted(widths):
         if base != "dout":
             lines.append(f"  wire [{widths[base] - 1}:0] {base};")
+    scalars = {net for _, _, pins in placed for net in pins.values() if net and "[" not in net}
+    for net in sorted(scalars - set(INPUTS)):
+        lines.append(f"  wire {net};")
     lines.append("")
     for cell, name, pins in placed:
         connections = ", ".join(f".{pin}({net or ''})" for pin, net in pins.items())

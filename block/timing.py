@@ -24,6 +24,7 @@ ATTRIBUTES = {"low": "min_pulse_width_low", "high": "min_pulse_width_high"}
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 EDGES = {"^": "rise", "v": "fall"}
 SENSES = {"rise": "rising", "fall": "falling"}
+INPUT_ROLES = ("input", "register_clock", "register_data", "register_async")
 DIGITS = 6
 TOLERANCE = 1e-9
 
@@ -33,7 +34,9 @@ CHECK = re.compile(rf"(\w+) (\S+) (rise|fall) required ({NUMBER}) arrival ({NUMB
 WIDTH = re.compile(rf"(\S+) \((high|low)\)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) \((?:MET|VIOLATED)\)")
 WIDTH_HEADINGS = (["Required", "Actual"], ["Pin", "Width", "Width", "Slack"])
 ARRIVAL = re.compile(rf"(?:\((\S+) ([\^v])\) )?r ({TIME}):({TIME}) f ({TIME}):({TIME})")
+UNCLOCKED = re.compile(r"Warning: There (?:is|are) (\d+) unclocked register/latch pins?\.")
 CLOCK = re.compile(rf"clock (\S+) period ({NUMBER}) rise ({NUMBER}) fall ({NUMBER})")
+DRIVER = re.compile(rf"({'|'.join(INPUT_ROLES)}) (\S+) (none|(?:pin|port) \S+(?: (?:pin|port) \S+)*)")
 
 
 class TimingError(Exception):
@@ -74,6 +77,43 @@ class Arrival:
         return self.rise if edge == "rise" else self.fall
 
 
+@dataclass(frozen=True)
+class Input:
+    """An instance input pin's role at a register, and the (kind, name) of each driver of its net."""
+    role: str
+    drivers: tuple
+
+
+@dataclass(frozen=True)
+class Sink:
+    """Early and late rise at a clock tree sink, less the time of the clock edge that launched it."""
+    pin: str
+    clock: str
+    early: float
+    late: float
+
+
+@dataclass(frozen=True)
+class Skew:
+    value: float
+    late: str
+    early: str
+
+    def text(self):
+        return f"{self.late} late, {self.early} early"
+
+
+@dataclass(frozen=True)
+class Pair:
+    """A flop data pin driven by a domino output, with its hold slack and the skew that eats into it."""
+    data: str
+    domino: str
+    hold: float
+    skew: float
+    late: str
+    early: str
+
+
 @dataclass
 class Run:
     corner: str = ""
@@ -91,6 +131,9 @@ class Result:
     folder: Path
     corner: str = ""
     slacks: list = field(default_factory=list)
+    skew: Skew = None
+    pairs: list = field(default_factory=list)
+    parked: list = field(default_factory=list)
     failures: list = field(default_factory=list)
 
     def worst(self, kind):
@@ -239,6 +282,21 @@ def read_arrivals(folder):
     return found
 
 
+def read_drivers(folder):
+    """Role and drivers of every instance input pin; a pin given twice stops."""
+    found = {}
+    for number, text in lines(folder, "drivers"):
+        match = DRIVER.fullmatch(text)
+        if not match or match.group(2) in found:
+            raise garbled(folder, "drivers", number, text)
+        role, pin, sources = match.groups()
+        words = [] if sources == "none" else sources.split()
+        found[pin] = Input(role, tuple(zip(words[::2], words[1::2])))
+    if not found:
+        raise TimingError(f"{Path(folder) / 'drivers'}.rpt names no input pin")
+    return found
+
+
 # DOMINO CELLS
 
 class Library:
@@ -270,6 +328,17 @@ class Library:
             except definitions.DefinitionError as error:
                 raise TimingError(str(error)) from None
         return self.definitions[name]
+
+    def constant(self, name, pin):
+        """The level that an output holds whatever its inputs, from a Liberty function of 0 or 1; None otherwise."""
+        if name not in self.cells:
+            raise TimingError(f"cell {name} is not in the run's Liberty")
+        try:
+            group = liberty.only(self.cells[name], "pin", pin)
+        except liberty.LibertyError as error:
+            raise TimingError(f"{name}: {error}") from None
+        function = (liberty.text(group, "function") or "").strip()
+        return int(function) if function in ("0", "1") else None
 
     def widths(self, name, pin):
         """The levels of the min_pulse_width attributes that a pin carries in Liberty, with their values."""
@@ -354,13 +423,17 @@ def arrivals_at(arrivals, name):
     return arrivals[name]
 
 
-def instance_slacks(instance, definition, run, arrivals, library):
-    name, data = definition.name, definition.data
+def precharge_clock(definition):
     directions = {port.name: port.direction for port in definition.signals}
     try:
-        clock = clock_of(name, data["precharge"], directions)
+        return clock_of(definition.name, definition.data["precharge"], directions)
     except CharError as error:
         raise TimingError(str(error)) from None
+
+
+def instance_slacks(instance, definition, run, arrivals, library):
+    name, data = definition.name, definition.data
+    clock = precharge_clock(definition)
     level = "high" if clock.precharge else "low"
     found = []
 
@@ -396,14 +469,174 @@ def instance_slacks(instance, definition, run, arrivals, library):
     return found
 
 
-def domino_slacks(run, arrivals, library):
-    """Precharge widths and input rules of every instance of a cell with a precharge clock."""
+def parked_cells(run, inputs, library):
+    """Domino instances whose clock pin a constant holds at the precharge level, such as spare cells.
+
+    Such a cell never evaluates, so it has no precharge phase and no input rule to keep. A constant
+    at the evaluating level leaves the dynamic node floating on its keeper and stops the check.
+    """
     found = []
     for instance, name in sorted(run.instances.items()):
         definition = library.definition(name)
-        if "precharge" in definition.data:
+        if "precharge" not in definition.data:
+            continue
+        clock = precharge_clock(definition)
+        pin = f"{instance}/{clock.pin}"
+        if pin not in inputs:
+            raise TimingError(f"{pin}: not in the driver report")
+        level = held_level(pin, inputs, run, library)
+        if level is None:
+            continue
+        if level != clock.precharge:
+            raise TimingError(f"{pin}: held at {level} by a constant, which keeps {instance} in evaluation")
+        found.append(instance)
+    return found
+
+
+def held_level(pin, inputs, run, library):
+    """The level at which a constant output, such as a tie cell's, holds a pin; None where a signal drives it."""
+    levels = set()
+    for kind, driver in inputs[pin].drivers:
+        if kind != "pin" or instance_of(driver) not in run.instances:
+            return None
+        levels.add(library.constant(run.instances[instance_of(driver)], driver.rpartition("/")[2]))
+    if len(levels) != 1 or None in levels:
+        return None
+    return levels.pop()
+
+
+def parked_registers(run, inputs, library):
+    """Register clock pins that a constant holds, such as a spare flop's, which the clock tree does not reach."""
+    return [pin for pin, entry in sorted(inputs.items())
+            if entry.role == "register_clock" and held_level(pin, inputs, run, library) is not None]
+
+
+def domino_slacks(run, arrivals, library, parked=()):
+    """Precharge widths and input rules of every instance of a cell with a precharge clock that is not parked."""
+    found = []
+    for instance, name in sorted(run.instances.items()):
+        definition = library.definition(name)
+        if "precharge" in definition.data and instance not in parked:
             found += instance_slacks(instance, definition, run, arrivals, library)
     return found
+
+
+# CLOCK TREE
+
+def instance_of(pin):
+    return pin.rpartition("/")[0]
+
+
+def only_driver(pin, inputs):
+    if pin not in inputs:
+        raise TimingError(f"{pin}: not in the driver report")
+    drivers = inputs[pin].drivers
+    if len(drivers) != 1:
+        raise TimingError(f"{pin}: the net has {len(drivers)} drivers, not one")
+    return drivers[0]
+
+
+def clock_sources(run, inputs, arrivals, library, parked=()):
+    """The input pin of the cell that drives each domino clock pin, by domino instance that is not parked."""
+    pins_of = {}
+    for pin in inputs:
+        pins_of.setdefault(instance_of(pin), []).append(pin)
+    found = {}
+    for instance, name in sorted(run.instances.items()):
+        definition = library.definition(name)
+        if "precharge" not in definition.data or instance in parked:
+            continue
+        pin = f"{instance}/{precharge_clock(definition).pin}"
+        kind, driver = only_driver(pin, inputs)
+        if kind == "port":
+            raise TimingError(f"{pin}: driven by port {driver}, which has no arrival")
+        sources = pins_of.get(instance_of(driver), [])
+        if len(sources) != 1:
+            raise TimingError(f"{pin}: its driver {driver} has {len(sources)} inputs, the clock tree needs one")
+        if sources[0] not in arrivals:
+            raise TimingError(f"{pin}: its driver's input {sources[0]} has no arrival")
+        found[instance] = sources[0]
+    return found
+
+
+def sink(pin, arrivals, clocks):
+    rising = [entry for entry in arrivals_at(arrivals, pin) if entry.rise]
+    if len(rising) != 1:
+        raise TimingError(f"{pin}: a clock tree sink needs one rising arrival, found {len(rising)}")
+    entry = rising[0]
+    if entry.clock is None:
+        raise TimingError(f"{pin}: the rising arrival at a clock tree sink has no clock")
+    if entry.clock not in clocks:
+        raise TimingError(f"{pin}: clock {entry.clock} is not in the run's clocks")
+    early, late = entry.rise
+    edge = clocks[entry.clock].time(entry.edge)
+    return Sink(pin, entry.clock, round(early - edge, DIGITS), round(late - edge, DIGITS))
+
+
+def tree(run, inputs, arrivals, sources, parked=()):
+    """Every clock tree sink, and the skew from the earliest early rise to the latest late rise."""
+    pins = {pin for pin, entry in inputs.items() if entry.role == "register_clock" and pin not in parked}
+    pins |= set(sources.values())
+    if not pins:
+        raise TimingError("no register clock pin or domino clock driver to be a clock tree sink")
+    sinks = {pin: sink(pin, arrivals, run.clocks) for pin in sorted(pins)}
+    clocks = sorted({found.clock for found in sinks.values()})
+    if len(clocks) != 1:
+        raise TimingError(f"the clock tree sinks are on clocks {', '.join(clocks)}, and a skew needs one")
+    late = max(sinks.values(), key=lambda found: found.late)
+    early = min(sinks.values(), key=lambda found: found.early)
+    return sinks, Skew(round(late.late - early.early, DIGITS), late.pin, early.pin)
+
+
+def domino_pairs(inputs, sources, sinks, slacks):
+    """Every flop data pin driven by a domino output, worst hold slack first."""
+    holds, clock_pins = {}, {}
+    for slack in slacks:
+        if slack.kind == "hold" and not slack.note:
+            holds.setdefault(slack.pin, []).append(slack.value)
+    for pin, entry in inputs.items():
+        if entry.role == "register_clock":
+            clock_pins.setdefault(instance_of(pin), []).append(pin)
+
+    found = []
+    for pin, entry in sorted(inputs.items()):
+        if entry.role != "register_data" or not any(kind == "pin" and instance_of(name) in sources
+                                                     for kind, name in entry.drivers):
+            continue
+        _, driver = only_driver(pin, inputs)
+        domino = instance_of(driver)
+        if len(holds.get(pin, [])) != 1:
+            raise TimingError(f"{pin}: driven by domino {domino}, it needs one hold check in checks.rpt, "
+                              f"found {len(holds.get(pin, []))}")
+        capture = instance_of(pin)
+        if len(clock_pins.get(capture, [])) != 1:
+            raise TimingError(f"{capture}: a capture flop needs one register clock pin, "
+                              f"found {len(clock_pins.get(capture, []))}")
+        late, early = sinks[clock_pins[capture][0]], sinks[sources[domino]]
+        found.append(Pair(pin, domino, holds[pin][0], round(late.late - early.early, DIGITS), late.pin, early.pin))
+    return sorted(found, key=lambda pair: (pair.hold, pair.data))
+
+
+def explained(problems, held):
+    """check_setup's problems less a warning of unclocked register pins that constants hold, all of them.
+
+    OpenSTA lists each such pin on the lines after its warning. A warning that names any other pin,
+    or names none, stays a problem with all its lines.
+    """
+    groups = []
+    for problem in problems:
+        if problem.startswith("Warning:") or not groups:
+            groups.append([problem])
+        else:
+            groups[-1].append(problem)
+    left = []
+    for heading, *pins in groups:
+        if UNCLOCKED.fullmatch(heading) and pins and all(pin in held for pin in pins):
+            count = int(UNCLOCKED.fullmatch(heading).group(1))
+            if count == len(pins):
+                continue
+        left += [heading, *pins]
+    return left
 
 
 # CHECKING ONE RUN
@@ -417,11 +650,20 @@ def check(folder, cells=(CELLS,)):
         slacks, problems = read_checks(folder)
         slacks += read_pulse_widths(folder)
         arrivals = read_arrivals(folder)
-        slacks += domino_slacks(run, arrivals, Library(run, cells))
+        library = Library(run, cells)
+        inputs = read_drivers(folder)
+        parked = parked_cells(run, inputs, library)
+        held = parked_registers(run, inputs, library)
+        slacks += domino_slacks(run, arrivals, library, parked)
+        sources = clock_sources(run, inputs, arrivals, library, parked)
+        sinks, skew = tree(run, inputs, arrivals, sources, held)
+        pairs = domino_pairs(inputs, sources, sinks, slacks)
     except TimingError as error:
         result.failures.append(f"{result.corner or folder}: {error}")
         return result
-    result.slacks = slacks
+    result.slacks, result.skew, result.pairs = slacks, skew, pairs
+    result.parked = parked + [instance_of(pin) for pin in held]
+    problems = explained(problems, held)
     result.failures += [f"{run.corner}: check_setup: {problem}" for problem in problems]
     result.failures += [f"{run.corner}: {pin}: net has no parasitics from {run.spef}" for pin in run.unannotated]
     result.failures += [f"{run.corner}: {slack.text()}: {slack.kind} slack {slack.value:.4f} ns"
@@ -430,7 +672,7 @@ def check(folder, cells=(CELLS,)):
 
 
 def table(result):
-    rows = [f"{result.corner or result.folder}", f"  {'check':<20}{'slack ns':>10}   pin"]
+    rows = [f"{result.corner or result.folder}", f"  {'check':<20}{'ns':>10}   pin"]
     gating = ("clock gating",) if result.worst("clock gating") else ()
     for kind in KINDS + gating:
         worst = result.worst(kind)
@@ -438,6 +680,20 @@ def table(result):
             rows.append(f"  {kind:<20}{worst.value:>10.4f}   {worst.text()}")
         else:
             rows.append(f"  {kind:<20}{'none':>10}")
+    if result.skew:
+        rows.append(f"  {'clock skew':<20}{result.skew.value:>10.4f}   {result.skew.text()}")
+    else:
+        rows.append(f"  {'clock skew':<20}{'none':>10}")
+
+    # DOMINO CAPTURES
+    rows.append(f"  {'capture pin':<16}{'domino':<12}{'hold slack ns':>14}{'skew ns':>10}   {'late':<16}early")
+    for pair in result.pairs:
+        rows.append(f"  {pair.data:<16}{pair.domino:<12}{pair.hold:>14.4f}{pair.skew:>10.4f}   "
+                    f"{pair.late:<16}{pair.early}")
+    if not result.pairs:
+        rows.append("  none")
+    if result.parked:
+        rows.append(f"  held by a constant clock: {', '.join(result.parked)}")
     return "\n".join(rows)
 
 

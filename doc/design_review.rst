@@ -68,7 +68,7 @@ First review
      - 7 by 7 constraint tables at 1 ps needed about 56,000 runs, 260 CPU minutes against a 60-minute CI.
      - high
      - 3 by 3 constraint tables searched to 2 ps from seeded brackets, and a budget of 8,000 runs held by a test.
-     - ``jedom/char/plan.py`` and ``tests/test_plan.py``. A seeded search runs its seed and steps out from it, and the first row and column of a table get brackets as wide as the slew step. The plan counts 7,902 runs for the whole library at three corners, every seeded bracket holding its answer. ``make`` took 749 runs for STA_X_X_DFR_X1 against its planned 675, because points inside its tables miss their narrow brackets at 1.5 ns data slew. At that overrun the four flip-flops bring the library to about 8,290 runs. One transient run of the extracted inverter cost 0.27 to 0.31 CPU seconds in ``build/char/cost.json`` of two ``.ci/run`` runs on a clean clone under ``taskset -c 0,1``, and the plan takes the higher. One run of the extracted flip-flop cost 5.73 CPU seconds in the same file of one such run, 4,289 CPU seconds over its 749 runs. With the routed block and the domino configuration added, the whole ``.ci/run`` on a clean clone under ``taskset -c 0,1`` took 3,220 s, and its flip-flop runs cost 4.61 CPU seconds each, 3,450 CPU seconds over the same 749.
+     - ``jedom/char/plan.py`` and ``tests/test_plan.py``. A seeded search runs its seed and steps out from it, and the first row and column of a table get brackets as wide as the slew step. The plan counts 7,902 runs for the whole library at three corners, every seeded bracket holding its answer. ``make`` took 749 runs for STA_X_X_DFR_X1 against its planned 675, because points inside its tables miss their narrow brackets at 1.5 ns data slew. At that overrun the four flip-flops bring the library to about 8,290 runs. One transient run of the extracted inverter cost 0.27 to 0.31 CPU seconds in ``build/char/cost.json`` of two ``.ci/run`` runs on a clean clone under ``taskset -c 0,1``, and the plan takes the higher. One run of the extracted flip-flop cost 5.73 CPU seconds in the same file of one such run, 4,289 CPU seconds over its 749 runs. With the routed block and the domino configuration added, the whole ``.ci/run`` on a clean clone under ``taskset -c 0,1`` took 3,220 s, and its flip-flop runs cost 4.61 CPU seconds each, 3,450 CPU seconds over the same 749. STA_X_X_BU1_X4 and STA_X_X_TIE_X1 took 150 and 3 runs in ``make``, as the plan counts them.
      - open: the measured count runs over the plan, and the locked pending list has no row for a budget
    * - 10
      - The leakage ratio was 0/0 for cells without devices.

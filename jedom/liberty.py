@@ -159,23 +159,30 @@ def input_lines(pin, caps, slews, clock=False):
 
 
 def output_lines(spec, pin, slews, loads):
-    """An output pin's group up to its function and limits, left open."""
-    return [f"    pin ({pin}) {{", "      direction : output;",
-            f'      function : "{spec.functions[pin]}";',
-            f"      max_capacitance : {number(loads[-1])};",
-            f"      max_transition : {number(slews[-1])};"]
+    """An output pin's group up to its function and limits, left open. A cell without tables, such as
+    a tie cell, gives its outputs no limits."""
+    lines = [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{spec.functions[pin]}";']
+    if loads:
+        lines.append(f"      max_capacitance : {number(loads[-1])};")
+    if slews:
+        lines.append(f"      max_transition : {number(slews[-1])};")
+    return lines
 
 
 def leakage_lines(spec, result):
-    """cell_leakage_power and a leakage_power group for each state; a cell without states stops."""
+    """cell_leakage_power and a leakage_power group for each state; a cell without states stops.
+
+    The one state of a cell without inputs takes no when, as the kit writes its tie cells.
+    """
     leakage = result["leakage"]
     if not leakage:
         reason = result.get("leakage_refused") or "none were characterised"
         raise CharError(f"{spec.name}: no leakage states at {result['corner']} ({reason})")
     lines = [f"    cell_leakage_power : {number(statistics.fmean(item['power_pw'] for item in leakage))};"]
     for item in leakage:
-        lines += ["    leakage_power () {", f"      value : {number(item['power_pw'])};",
-                  f'      when : "{item["when"]}";', "    }"]
+        lines += ["    leakage_power () {", f"      value : {number(item['power_pw'])};"]
+        lines += [f'      when : "{item["when"]}";'] if item["when"] else []
+        lines.append("    }")
     return lines
 
 

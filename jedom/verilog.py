@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -11,7 +12,8 @@ OPERATORS = {"positive_unate": "+=>", "negative_unate": "-=>"}
 
 
 def expression(function):
-    return function.replace("!", "~")
+    """A Liberty function in Verilog; a constant such as a tie cell's 1 becomes a one-bit literal."""
+    return re.sub(r"\b([01])\b", r"1'b\1", function.replace("!", "~"))
 
 
 def delays(library, name):

@@ -26,7 +26,7 @@ def test_domino_levels_take_flops_then_first_level():
 
 
 def test_every_domino_clock_is_the_inverted_clock():
-    placed = netlist.instances()
+    placed = [entry for entry in netlist.instances() if not entry[1].startswith("spare_")]
     inverted = {pins["Y"] for cell, _, pins in placed if cell == netlist.INVERTER and pins["A"] == "clk"}
     clocks = {pins["CLK"] for cell, _, pins in placed if cell == netlist.DOMINO}
     assert clocks == inverted == {f"dclk[{index}]" for index in range(4)}
@@ -46,11 +46,11 @@ def test_chain_that_does_not_pair_fails():
 
 
 def test_instance_count_just_under_and_at_limit():
-    placed = netlist.instances(232)
-    assert len(placed) == 493
+    placed = netlist.instances(208)
+    assert len(placed) == 499
     netlist.check(placed)
-    placed = netlist.instances(236)
-    assert len(placed) == 502
+    placed = netlist.instances(212)
+    assert len(placed) == 509
     with pytest.raises(netlist.NetlistError, match="under 500"):
         netlist.check(placed)
 
@@ -74,7 +74,8 @@ def test_missing_pin_fails():
 def test_domino_clock_groups_cover_a_chain_that_is_not_a_multiple_of_eight():
     placed = netlist.instances(12)
     netlist.check(placed)
-    assert {pins["CLK"] for cell, _, pins in placed if cell == netlist.DOMINO} == {"dclk[0]", "dclk[1]"}
+    clocks = {pins["CLK"] for cell, name, pins in placed if cell == netlist.DOMINO and not name.startswith("spare_")}
+    assert clocks == {"dclk[0]", "dclk[1]"}
 
 
 def test_two_drivers_fail_in_either_order():
@@ -95,4 +96,38 @@ def test_undriven_net_fails():
 def test_unknown_cell_fails():
     placed = netlist.instances(4) + [("nokit_inv", "stray", {"A": "din"})]
     with pytest.raises(Exception, match="nokit_inv"):
+        netlist.check(placed)
+
+
+def test_every_output_leaves_through_a_buffer_from_a_capture_flop():
+    placed = by_name(netlist.instances())
+    buffers = {pins["Y"]: pins["A"] for cell, pins in placed.values() if cell == netlist.BUFFER and pins["Y"]}
+    assert buffers == {f"dout[{index}]": f"capture_q[{index}]" for index in range(netlist.CHAIN // 4)}
+    for index in range(netlist.CHAIN // 4):
+        assert placed[f"capture_{index}"][1]["Q"] == f"capture_q[{index}]"
+
+
+def test_every_constant_pin_is_driven_by_a_tie_cell():
+    placed = netlist.instances()
+    drivers = netlist.check(placed)
+    ties = {net for cell, _, pins in placed if cell == netlist.TIE for net in pins.values()}
+    constant = [(name, pin) for cell, name, pins in placed for pin, net in pins.items() if net in ties]
+    assert ties == {"tie_hi", "tie_lo"} and all(drivers[net] == "tie_0" for net in ties)
+    assert ("spare_flop", "RN") in constant and ("spare_domino", "CLK") in constant
+    assert {cell for cell, name, _ in placed if name.startswith("spare_")} == {
+        netlist.FLOP, netlist.DOMINO, netlist.INVERTER, netlist.BUFFER}
+
+
+@pytest.mark.parametrize("net", ["1'b0", "1'b1", "0", "1"])
+def test_pin_tied_to_a_rail_fails(net):
+    placed = netlist.instances(4)
+    placed.append((netlist.INVERTER, "stray", {"A": net, "Y": None}))
+    with pytest.raises(netlist.NetlistError, match="not to a tie cell"):
+        netlist.check(placed)
+
+
+def test_floating_input_fails():
+    placed = netlist.instances(4)
+    placed.append((netlist.BUFFER, "stray", {"A": None, "Y": None}))
+    with pytest.raises(netlist.NetlistError, match="input A of STA_X_X_BU1_X4 floats"):
         netlist.check(placed)

@@ -47,6 +47,14 @@ def failing(result, *words):
     assert any(all(word in failure for word in words) for failure in result.failures), result.failures
 
 
+def drop_pin(folder, pin):
+    path = folder / "arrivals.rpt"
+    text = path.read_text()
+    start = text.index(f"pin {pin}\n")
+    end = min(index for index in (text.find("\npin ", start), text.find("\nend\n", start)) if index >= 0) + 1
+    path.write_text(text[:start] + text[end:])
+
+
 def run_sta(tmp_path, design, sdc, corner=TYPICAL, libraries=None, name="run", spef=None):
     folder = tmp_path / name
     env = {key: value for key, value in os.environ.items() if key not in ("SPEF", "LIBERTY")}
@@ -102,9 +110,12 @@ def test_width_and_setup_are_those_of_the_run_corner(tmp_path, corner):
 
 def test_table_names_the_worst_pin_of_each_kind():
     text = timing.table(timing.check(CASES / "block_reports"))
-    assert text.splitlines()[0] == TYPICAL
+    rows = text.splitlines()
+    assert rows[0] == TYPICAL
     assert "first_0/B (hold)" in text and "second_0/CLK (low)" in text and "capture_0/D" in text
-    assert len(text.splitlines()) == 2 + len(timing.KINDS)
+    assert len(rows) == 2 + len(timing.KINDS) + 3
+    assert rows[-3].split() == ["clock", "skew", "0.0070", "capture_0/CLK", "late,", "chain_0/CLK", "early"]
+    assert rows[-1].split() == ["capture_0/D", "second_0", "0.1460", "0.0065", "capture_0/CLK", "dclk_inverter/A"]
 
 
 # SLACKS AT ZERO
@@ -299,6 +310,10 @@ GARBLED = [
     ("arrivals", "(clk ^) r ---:--- f 0.0620:0.0700", "(clk ^) r ---:--- f ---:0.0700"),
     ("arrivals", "(clk ^) r 0.2500:0.2600 f 0.2200:0.2300", "(clk ^) r 0.2500:0.2600 f 0.2400:0.2300"),
     ("arrivals", "pin second_0/B", "second_0/B"),
+    ("drivers", "register_data capture_0/D pin second_0/Y", "register_data capture_0/D pin"),
+    ("drivers", "input first_0/CLK pin dclk_inverter/Y", "input first_0/CLK net dclk"),
+    ("drivers", "register_async chain_1/RN port rn", "register_reset chain_1/RN port rn"),
+    ("drivers", "input second_0/B pin first_0/Y", "input second_0/A pin first_0/Y"),
 ]
 
 
@@ -311,14 +326,14 @@ def test_a_line_that_does_not_parse_fails(tmp_path, name, old, new):
     assert result.slacks == []
 
 
-@pytest.mark.parametrize("name", ["run", "checks", "pulse_width", "arrivals"])
+@pytest.mark.parametrize("name", ["run", "checks", "pulse_width", "arrivals", "drivers"])
 def test_a_missing_report_fails(tmp_path, name):
     folder = reports(tmp_path)
     (folder / f"{name}.rpt").unlink()
     failing(timing.check(folder), f"{name}.rpt is missing")
 
 
-@pytest.mark.parametrize("name", ["run", "checks", "pulse_width", "arrivals"])
+@pytest.mark.parametrize("name", ["run", "checks", "pulse_width", "arrivals", "drivers"])
 def test_a_report_cut_short_fails(tmp_path, name):
     folder = reports(tmp_path)
     path = folder / f"{name}.rpt"
@@ -345,11 +360,7 @@ def test_an_empty_section_fails(tmp_path):
 @pytest.mark.parametrize("pin", ["second_0/CLK", "first_0/A"])
 def test_a_domino_pin_missing_from_the_arrivals_fails(tmp_path, pin):
     folder = reports(tmp_path)
-    path = folder / "arrivals.rpt"
-    text = path.read_text()
-    start = text.index(f"pin {pin}\n")
-    end = min(index for index in (text.find("\npin ", start), text.find("\nend\n", start)) if index >= 0) + 1
-    path.write_text(text[:start] + text[end:])
+    drop_pin(folder, pin)
     failing(timing.check(folder), TYPICAL, pin, "no arrivals")
 
 
@@ -399,6 +410,110 @@ def test_a_domino_clock_pin_without_a_width_in_liberty_fails(tmp_path):
     failing(timing.check(folder), "DOM_N_F_AN2_X1/CLK", "Liberty carries none")
 
 
+def test_a_driver_report_without_pins_fails(tmp_path):
+    folder = reports(tmp_path)
+    (folder / "drivers.rpt").write_text("end\n")
+    failing(timing.check(folder), "drivers.rpt names no input pin")
+
+
+# CLOCK SKEW AND DOMINO CAPTURES
+
+def test_hand_case_skew_and_capture_pair():
+    result = timing.check(CASES / "block_reports")
+    assert result.failures == []
+    assert (result.skew.late, result.skew.early) == ("capture_0/CLK", "chain_0/CLK")
+    assert result.skew.value == pytest.approx(0.0310 - 0.0240)
+    [pair] = result.pairs
+    assert (pair.data, pair.domino, pair.late, pair.early) == ("capture_0/D", "second_0", "capture_0/CLK",
+                                                               "dclk_inverter/A")
+    assert (pair.hold, pair.skew) == pytest.approx((0.1460, 0.0310 - 0.0245))
+
+
+def test_a_sink_clocked_by_the_falling_edge_is_measured_from_that_edge(tmp_path):
+    folder = reports(tmp_path)
+    edit(folder, "arrivals", "(clk ^) r 0.0290:0.0310 f ---:---\n(clk v) r ---:--- f 1.2790:1.2810",
+         "(clk ^) r ---:--- f 0.0290:0.0310\n(clk v) r 1.2790:1.2810 f ---:---")
+    result = timing.check(folder)
+    assert result.failures == []
+    assert result.skew.value == pytest.approx(1.2810 - 1.2500 - 0.0240)
+    assert result.pairs[0].skew == pytest.approx(1.2810 - 1.2500 - 0.0245)
+
+
+@pytest.mark.parametrize("swapped", [False, True], ids=["capture_latest", "chain_latest"])
+def test_skew_takes_the_latest_and_earliest_sink_in_either_order(tmp_path, swapped):
+    folder = reports(tmp_path)
+    latest, earliest = "(clk ^) r 0.0290:0.0310 f ---:---", "(clk ^) r 0.0240:0.0250 f ---:---"
+    if swapped:
+        edit(folder, "arrivals", latest, "swap")
+        edit(folder, "arrivals", earliest, latest)
+        edit(folder, "arrivals", "swap", earliest)
+    result = timing.check(folder)
+    assert result.failures == []
+    assert result.skew.value == pytest.approx(0.0310 - 0.0240)
+    late, early = ("chain_0/CLK", "capture_0/CLK") if swapped else ("capture_0/CLK", "chain_0/CLK")
+    assert (result.skew.late, result.skew.early) == (late, early)
+    assert result.pairs[0].skew == pytest.approx((0.0250 if swapped else 0.0310) - 0.0245)
+
+
+HOLD_LINE = "hold capture_0/D fall required 0.0960 arrival 0.2420 slack 0.1460\n"
+
+TREE_FAILURES = [
+    ("checks", HOLD_LINE, "", ("capture_0/D", "second_0", "one hold check", "found 0")),
+    ("checks", HOLD_LINE, HOLD_LINE + HOLD_LINE.replace("0.2420", "0.2430").replace("0.1460", "0.1470"),
+     ("capture_0/D", "one hold check", "found 2")),
+    ("drivers", "input second_0/CLK pin dclk_inverter/Y", "input second_0/CLK port clk",
+     ("second_0/CLK", "port clk", "no arrival")),
+    ("drivers", "input second_0/CLK pin dclk_inverter/Y", "input second_0/CLK none", ("second_0/CLK", "0 drivers")),
+    ("drivers", "input second_0/CLK pin dclk_inverter/Y", "input second_0/CLK pin dclk_inverter/Y pin chain_1/Q",
+     ("second_0/CLK", "2 drivers")),
+    ("drivers", "input second_0/CLK pin dclk_inverter/Y", "input second_0/CLK pin chain_1/Q",
+     ("second_0/CLK", "chain_1/Q", "3 inputs")),
+    ("drivers", "register_data capture_0/D pin second_0/Y", "register_data capture_0/D pin second_0/Y pin chain_1/Q",
+     ("capture_0/D", "2 drivers")),
+    ("drivers", "register_clock capture_0/CLK port clk", "input capture_0/CLK port clk",
+     ("capture_0", "one register clock pin", "found 0")),
+    ("arrivals", "(clk ^) r 0.0290:0.0310 f ---:---\n", "", ("capture_0/CLK", "one rising arrival", "found 0")),
+    ("arrivals", "(clk v) r ---:--- f 1.2790:1.2810", "(clk v) r 1.2790:1.2810 f ---:---",
+     ("capture_0/CLK", "one rising arrival", "found 2")),
+    ("arrivals", "(clk ^) r 0.0290:0.0310 f ---:---", "r 0.0290:0.0310 f ---:---", ("capture_0/CLK", "no clock")),
+    ("arrivals", "(clk ^) r 0.0240:0.0250", "(spare ^) r 0.0240:0.0250", ("chain_0/CLK", "clock spare")),
+]
+
+
+@pytest.mark.parametrize("name, old, new, words", TREE_FAILURES,
+                         ids=[f"{item[0]}-{index}" for index, item in enumerate(TREE_FAILURES)])
+def test_a_tree_sink_or_capture_that_cannot_be_timed_fails(tmp_path, name, old, new, words):
+    folder = reports(tmp_path)
+    edit(folder, name, old, new)
+    result = timing.check(folder)
+    failing(result, TYPICAL, *words)
+    assert len(result.failures) == 1 and result.slacks == [] and result.skew is None
+
+
+@pytest.mark.parametrize("pin, words", [("dclk_inverter/A", ("first_0/CLK", "dclk_inverter/A", "no arrival")),
+                                        ("chain_1/CLK", ("chain_1/CLK", "no arrivals"))])
+def test_a_tree_sink_missing_from_the_arrivals_fails(tmp_path, pin, words):
+    folder = reports(tmp_path)
+    drop_pin(folder, pin)
+    failing(timing.check(folder), TYPICAL, *words)
+
+
+def test_a_run_without_tree_sinks_fails(tmp_path):
+    folder = reports(tmp_path)
+    edit(folder, "run", "instance first_0 DOM_N_F_AN2_X1\ninstance second_0 DOM_N_F_AN2_X1\n", "")
+    path = folder / "drivers.rpt"
+    path.write_text(path.read_text().replace("register_clock ", "input "))
+    failing(timing.check(folder), TYPICAL, "no register clock pin or domino clock driver")
+
+
+def test_sinks_on_two_clocks_fail(tmp_path):
+    folder = reports(tmp_path)
+    edit(folder, "run", "clock clk period 2.5000 rise 0.0000 fall 1.2500",
+         "clock clk period 2.5000 rise 0.0000 fall 1.2500\nclock other period 2.5000 rise 0.0000 fall 1.2500")
+    edit(folder, "arrivals", "(clk ^) r 0.0240:0.0250", "(other ^) r 0.0240:0.0250")
+    failing(timing.check(folder), TYPICAL, "clocks clk, other")
+
+
 # COMMAND LINE
 
 def test_command_exits_non_zero_and_names_pin_and_corner(tmp_path, capsys):
@@ -426,14 +541,35 @@ def test_legal_slice_passes_at_every_corner(tmp_path, corner):
     found = slacks(result)
     assert {key[1] for key in found if key[0] == "domino precharge"} == {"first_0/CLK (low)", "second_0/CLK (low)"}
     assert len([key for key in found if key[0] == "domino input rule"]) == 8
+    assert result.skew.value == pytest.approx(0.0, abs=2e-4)
+    assert [(pair.data, pair.domino, pair.early) for pair in result.pairs] == [("capture_0/D", "second_0",
+                                                                               "dclk_inverter/A")]
 
 
-def test_shifted_waveform_gives_the_same_domino_slacks(tmp_path):
-    plain = slacks(timing.check(run_sta(tmp_path, "block_slice", "block_slice", name="plain")))
+def test_shifted_waveform_gives_the_same_domino_slacks_and_skew(tmp_path):
+    plain = timing.check(run_sta(tmp_path, "block_slice", "block_slice", name="plain"))
     shifted = timing.check(run_sta(tmp_path, "block_slice", "block_slice_shifted", name="shifted"))
     assert shifted.failures == []
-    domino = {key: value for key, value in plain.items() if key[0].startswith("domino")}
+    domino = {key: value for key, value in slacks(plain).items() if key[0].startswith("domino")}
     assert {key: slacks(shifted)[key] for key in domino} == pytest.approx(domino, abs=2e-4)
+    assert (shifted.skew.value, shifted.pairs[0].skew) == pytest.approx((plain.skew.value, plain.pairs[0].skew),
+                                                                        abs=2e-4)
+
+
+PLANTED = 0.1
+
+
+def test_a_late_capture_clock_adds_to_the_skew_and_takes_from_the_hold(tmp_path):
+    plain = timing.check(run_sta(tmp_path, "block_slice", "block_slice_ramp", name="plain"))
+    late = timing.check(run_sta(tmp_path, "block_slice", "block_slice_late_capture", name="late"))
+    assert plain.failures == [] and late.failures == []
+    assert late.skew.late == "capture_0/CLK"
+    assert late.skew.value - plain.skew.value == pytest.approx(PLANTED, abs=0.001)
+    [before], [after] = plain.pairs, late.pairs
+    assert (after.data, after.domino, after.late, after.early) == ("capture_0/D", "second_0", "capture_0/CLK",
+                                                                   "dclk_inverter/A")
+    assert after.skew - before.skew == pytest.approx(PLANTED, abs=0.001)
+    assert before.hold - after.hold == pytest.approx(PLANTED, abs=0.001)
 
 
 def test_short_dclk_low_phase_fails_only_the_precharge_width(tmp_path):
@@ -574,3 +710,44 @@ def test_flop_to_capture_path_is_the_sum_of_the_liberty_tables(tmp_path):
         assert pins[end]["time"] - pins[start]["time"] == pytest.approx(delay, rel=0.01)
         total += delay
     assert pins["capture_0/D"]["time"] - pins["chain_0/CLK"]["time"] == pytest.approx(total, rel=0.01)
+
+
+# CELLS HELD BY A CONSTANT
+
+def test_spare_cells_held_by_a_tie_cell_are_listed_and_pass(tmp_path):
+    plain = timing.check(run_sta(tmp_path, "block_slice", "block_slice", name="plain"), CASE_CELLS)
+    result = timing.check(run_sta(tmp_path, "block_spares", "block_slice"), CASE_CELLS)
+    assert not result.failures
+    assert result.parked == ["spare_domino", "spare_flop"]
+    assert slacks(result)[("domino input rule", "first_0/A (hold)")] == pytest.approx(
+        slacks(plain)[("domino input rule", "first_0/A (hold)")], abs=0.002)
+    assert "held by a constant clock: spare_domino, spare_flop" in timing.table(result)
+
+
+def test_a_domino_clock_tied_to_its_evaluating_level_fails(tmp_path):
+    result = timing.check(run_sta(tmp_path, "block_spares_high", "block_slice"), CASE_CELLS)
+    failing(result, "spare_domino/CLK", "keeps spare_domino in evaluation")
+
+
+def test_unclocked_warning_passes_only_for_held_pins():
+    warning = "Warning: There is 1 unclocked register/latch pin."
+    assert timing.explained([warning, "spare_flop/CLK"], ["spare_flop/CLK"]) == []
+    assert timing.explained([warning, "chain_0/CLK"], ["spare_flop/CLK"]) == [warning, "chain_0/CLK"]
+    assert timing.explained([warning], ["spare_flop/CLK"]) == [warning]
+
+
+@pytest.mark.parametrize("pins", [["spare_flop/CLK", "chain_0/CLK"], ["chain_0/CLK", "spare_flop/CLK"]])
+def test_unclocked_warning_naming_any_signal_clocked_pin_fails_in_either_order(pins):
+    warning = "Warning: There are 2 unclocked register/latch pins."
+    assert timing.explained([warning, *pins], ["spare_flop/CLK"]) == [warning, *pins]
+
+
+def test_unclocked_warning_whose_count_differs_from_its_pins_fails():
+    warning = "Warning: There are 2 unclocked register/latch pins."
+    assert timing.explained([warning, "spare_flop/CLK"], ["spare_flop/CLK"]) == [warning, "spare_flop/CLK"]
+
+
+def test_other_problems_stay_beside_an_explained_warning():
+    problems = ["Warning: There is 1 unclocked register/latch pin.", "spare_flop/CLK",
+                "Warning: There is 1 input port missing set_input_delay.", "din"]
+    assert timing.explained(problems, ["spare_flop/CLK"]) == problems[2:]

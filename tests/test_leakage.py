@@ -1,3 +1,4 @@
+import argparse
 import dataclasses
 import json
 import os
@@ -7,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from jedom import liberty
+from jedom.cdl import subcircuit
 from jedom.char import cell as cells
 from jedom.char import combinational, leakage
 from jedom.char.spice import CharError, Runner, corners, header, parse
@@ -18,6 +20,8 @@ DOMINO = "DOM_N_F_AN2_X1"
 INVERTER = "STA_X_X_IN1_X2"
 FLOP = "STA_X_X_DFR_X1"
 KIT_FLOP = "sg13g2_dfrbp_1"
+TIE = "STA_X_X_TIE_X1"
+KIT_TIES = ("sg13g2_tiehi", "sg13g2_tielo")
 TYPICAL = corners()[0]
 
 DOMINO_STATES = ["!A&!B&!CLK", "!A&B&!CLK", "A&!B&!CLK", "A&B&!CLK",
@@ -52,6 +56,11 @@ def canned_head(title):
 
 def test_inverter_has_two_states():
     assert [state.when for state in leakage.states(cells.load(INVERTER))] == ["!A", "A"]
+
+
+def test_tie_cell_has_one_state_without_a_when():
+    [state] = leakage.states(cells.load(TIE))
+    assert state.when == "" and leakage.state_text(state.when) == leakage.NO_INPUTS
 
 
 def test_domino_has_every_input_state_at_both_clock_levels():
@@ -203,6 +212,72 @@ def test_ratio_over_a_kit_cell_without_leakage_fails():
         leakage.ratio(("A", 100.0), ("A", 0.0))
 
 
+def test_ratio_without_a_kit_cell_fails():
+    with pytest.raises(CharError, match="no kit cell to compare with"):
+        leakage.ratio(("A", 100.0))
+
+
+# SUMS OF KIT CELLS
+
+@pytest.mark.parametrize("text, expected", [
+    ("STA_X_X_IN1_X2=sg13g2_inv_2", ("STA_X_X_IN1_X2", ("sg13g2_inv_2",))),
+    ("STA_X_X_TIE_X1=sg13g2_tiehi+sg13g2_tielo", ("STA_X_X_TIE_X1", ("sg13g2_tiehi", "sg13g2_tielo"))),
+])
+def test_pair_names_every_kit_cell(text, expected):
+    assert leakage.pair(text) == expected
+
+
+@pytest.mark.parametrize("text", ["OURS=KIT+", "OURS=+KIT", "OURS=KIT++KIT", "OURS=", "=KIT", "OURS"])
+def test_garbled_pair_fails(text):
+    with pytest.raises(argparse.ArgumentTypeError, match="is not OURS=KIT or OURS=KIT\\+KIT"):
+        leakage.pair(text)
+
+
+def test_garbled_pair_stops_the_command():
+    with pytest.raises(SystemExit) as stopped:
+        leakage.main([f"{TIE}=sg13g2_tiehi+"])
+    assert stopped.value.code == 2
+
+
+# Each kit cell's worst state is a different input state, so a sum taken state by state
+# (30 + 20 or 10 + 60) would read low.
+KIT_ONE = ("KIT_ONE", ["!A", "A"], {"!A": 30.0, "A": 10.0})
+KIT_TWO = ("KIT_TWO", ["!A", "A"], {"!A": 20.0, "A": 60.0})
+OURS = (TIE, [""], {"": 2.0})
+
+
+def test_two_kit_cells_add_their_worst_states():
+    lines = []
+    value = leakage.compared(OURS, [KIT_ONE, KIT_TWO], lines.append)
+    assert value == pytest.approx(2.0 / 90.0)
+    assert lines == [f"{TIE} worst state (no inputs), KIT_ONE worst state !A, KIT_TWO worst state A",
+                     f"{TIE}_worst_pw = 2", "KIT_ONE_worst_pw = 30", "KIT_TWO_worst_pw = 60",
+                     f"{TIE}_ratio = 0.0222222"]
+
+
+def test_kit_cells_in_either_order_give_one_ratio():
+    forward, backward = [], []
+    assert leakage.compared(OURS, [KIT_ONE, KIT_TWO], forward.append) == leakage.compared(
+        OURS, [KIT_TWO, KIT_ONE], backward.append)
+    assert forward[-1] == backward[-1] == f"{TIE}_ratio = 0.0222222"
+    assert backward[0] == f"{TIE} worst state (no inputs), KIT_TWO worst state A, KIT_ONE worst state !A"
+
+
+def test_sum_just_under_our_worst_state_prints_above_one():
+    value = leakage.compared((TIE, [""], {"": 90.05}), [KIT_ONE, KIT_TWO], lambda line: None)
+    assert printed(leakage.figure(f"{TIE}_ratio", value)) > 1.0
+
+
+def test_sum_just_over_our_worst_state_prints_below_one():
+    value = leakage.compared((TIE, [""], {"": 89.95}), [KIT_ONE, KIT_TWO], lambda line: None)
+    assert printed(leakage.figure(f"{TIE}_ratio", value)) < 1.0
+
+
+def test_kit_cell_of_a_sum_without_its_state_fails():
+    with pytest.raises(CharError, match="KIT_TWO: no leakage for state A$"):
+        leakage.compared(OURS, [KIT_ONE, ("KIT_TWO", ["!A", "A"], {"!A": 20.0})], lambda line: None)
+
+
 # RUNS READ BACK
 
 def test_canned_runs_give_supply_and_driver_power():
@@ -262,20 +337,36 @@ def signoff_run(tmp_path, monkeypatch):
 
 def test_missing_kit_netlist_fails_before_any_run(signoff_run):
     with pytest.raises(CharError, match="sg13g2_inv_2: no netlist: .*no subcircuit sg13g2_inv_2"):
-        leakage.bench([(INVERTER, "sg13g2_inv_2")])
+        leakage.bench([(INVERTER, ("sg13g2_inv_2",))])
+    assert not (signoff_run / "leakage").exists()
+
+
+def kit_schematic(name):
+    """A kit cell's schematic from the kit's CDL, with its devices as subcircuit calls."""
+    ports, body = subcircuit(Path(os.environ["PDK_ROOT"]) / leakage.KIT_CDL, name)
+    rows = [f".SUBCKT {name} {' '.join(ports)}"] + [re.sub(r"^M", "XM", row) for row in body] + [".ENDS", ""]
+    return "\n".join(rows)
+
+
+def test_kit_cell_of_a_sum_missing_from_the_netlist_fails_before_any_run(signoff_run, monkeypatch):
+    combined = signoff_run / "cells.spice"
+    combined.write_text(netlist_of(TIE, signoff_run).read_text() + kit_schematic("sg13g2_tiehi"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(combined))
+    with pytest.raises(CharError, match="sg13g2_tielo: no netlist: .*no subcircuit sg13g2_tielo"):
+        leakage.bench([(TIE, KIT_TIES)])
     assert not (signoff_run / "leakage").exists()
 
 
 def test_bench_outside_signoff_fails(signoff_run, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(CharError, match="SIGNOFF_NETLIST is not set"):
-        leakage.bench([(INVERTER, "sg13g2_inv_2")])
+        leakage.bench([(INVERTER, ("sg13g2_inv_2",))])
 
 
 def test_garbled_supply_voltage_fails(signoff_run, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2V")
     with pytest.raises(CharError, match="SIGNOFF_VDD is '1.2V', not a number"):
-        leakage.bench([(INVERTER, "sg13g2_inv_2")])
+        leakage.bench([(INVERTER, ("sg13g2_inv_2",))])
 
 
 def test_kit_cell_not_in_the_kit_fails():
@@ -352,7 +443,7 @@ def test_bench_prints_the_inverter_ratio(signoff_run, monkeypatch):
     combined.write_text("".join(path.read_text() for path in cells))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(combined))
     lines = []
-    ratios = leakage.bench([(INVERTER, "sg13g2_inv_2")], lines.append)
+    ratios = leakage.bench([(INVERTER, ("sg13g2_inv_2",))], lines.append)
 
     figures = {line.split(" = ")[0]: printed(line) for line in lines if " = " in line}
     assert set(figures) == {f"{INVERTER}_worst_pw", "sg13g2_inv_2_worst_pw", f"{INVERTER}_ratio"}
@@ -360,6 +451,33 @@ def test_bench_prints_the_inverter_ratio(signoff_run, monkeypatch):
     assert figures[f"{INVERTER}_ratio"] == pytest.approx(
         figures[f"{INVERTER}_worst_pw"] / figures["sg13g2_inv_2_worst_pw"], rel=1e-5)
     assert any(re.fullmatch(rf"{INVERTER} worst state !?A, sg13g2_inv_2 worst state !?A", line) for line in lines)
+
+
+def kit_netlist_of(name, folder):
+    """The kit cell's extracted netlist where it exists, else its schematic from the kit."""
+    extracted = EXTRACTED / f"{name}.spice"
+    if extracted.is_file():
+        return extracted
+    scratch = folder / f"{name}.spice"
+    scratch.write_text(kit_schematic(name))
+    return scratch
+
+
+def test_bench_prints_the_tie_ratio_over_both_kit_cells(signoff_run, monkeypatch, tmp_path):
+    parts = [netlist_of(TIE, tmp_path)] + [kit_netlist_of(name, tmp_path) for name in KIT_TIES]
+    combined = signoff_run / "cells.spice"
+    combined.write_text("".join(path.read_text() for path in parts))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(combined))
+    lines = []
+    ratios = leakage.bench([(TIE, KIT_TIES)], lines.append)
+
+    assert [line.split(" state ")[0] for line in lines if " state (no inputs): " in line] == [TIE, *KIT_TIES]
+    assert ", ".join(f"{name} worst state (no inputs)" for name in (TIE, *KIT_TIES)) in lines
+    figures = {line.split(" = ")[0]: printed(line) for line in lines if " = " in line}
+    assert set(figures) == {f"{TIE}_worst_pw", "sg13g2_tiehi_worst_pw", "sg13g2_tielo_worst_pw", f"{TIE}_ratio"}
+    assert figures[f"{TIE}_ratio"] == pytest.approx(ratios[TIE], rel=1e-5)
+    assert figures[f"{TIE}_ratio"] == pytest.approx(
+        figures[f"{TIE}_worst_pw"] / (figures["sg13g2_tiehi_worst_pw"] + figures["sg13g2_tielo_worst_pw"]), rel=1e-5)
 
 
 def test_operating_point_sets_only_nodes_near_a_rail():
@@ -435,6 +553,25 @@ def test_flip_flop_leakage_reaches_liberty_with_its_when_strings(flop, tmp_path)
         [item["power_pw"] for item in result["leakage"]], rel=1e-5)
 
 
+def test_tie_leakage_reaches_liberty_without_a_when_or_limits(tmp_path):
+    spec = cells.load(TIE)
+    result = {"corner": TYPICAL.name, "slews": [], "loads": [], "arcs": [], "capacitance": {},
+              "leakage": [{"when": "", "state": {}, "supply_pw": 1.9, "input_pw": 0.0, "power_pw": 1.9}]}
+    lines = liberty.header(TYPICAL) + liberty.cell_group(spec, result, 8.8704) + ["}", ""]
+    path = tmp_path / "tie.lib"
+    path.write_text("\n".join(lines))
+
+    found = liberty.find_cell(liberty.read(path), TIE)
+    [group] = found.get_groups("leakage_power")
+    assert float(group["value"]) == pytest.approx(1.9) and group.get("when") is None
+    assert float(found["cell_leakage_power"]) == pytest.approx(1.9)
+    pins = {str(pin.args[0]): pin for pin in found.get_groups("pin")}
+    assert {name: liberty.text(pin, "function") for name, pin in pins.items()} == {"HI": "1", "LO": "0"}
+    for pin in pins.values():
+        assert pin.get("max_capacitance") is None and pin.get("max_transition") is None
+        assert not pin.get_groups("timing")
+
+
 def test_stored_state_that_the_operating_point_loses_fails_with_its_name(tmp_path):
     # Without the slave's feedback, s1 holds Q = 1 through the transient's short park but
     # follows the open transmission gate in the operating point.
@@ -451,7 +588,7 @@ def test_bench_prints_the_flip_flop_ratio_over_the_kit_states(signoff_run, monke
     combined.write_text(netlist_of(FLOP, tmp_path).read_text() + (EXTRACTED / f"{KIT_FLOP}.spice").read_text())
     monkeypatch.setenv("SIGNOFF_NETLIST", str(combined))
     lines = []
-    ratios = leakage.bench([(FLOP, KIT_FLOP)], lines.append)
+    ratios = leakage.bench([(FLOP, (KIT_FLOP,))], lines.append)
 
     kit = [line for line in lines if line.startswith(f"{KIT_FLOP} state ")]
     assert len(kit) == 12 and any(line.startswith(f"{KIT_FLOP} state !CLK&!D&RESET_B&Q&!Q_N: ") for line in kit)

@@ -112,7 +112,10 @@ def test_verilog_delay_is_the_first_typical_table_entry(name, typical):
             for delay, kind in zip(delays, kinds):
                 assert delay == pytest.approx(liberty.read_table(timing, kind)[2][0][0], abs=0.00005), kind
             paths += 1
-    assert paths
+    if definitions.load(name).data.get("arc") or "ff" in definitions.load(name).data:
+        assert paths
+    else:
+        assert "specify" not in model
 
 
 # STUDY CELLS

@@ -41,6 +41,9 @@ OUTPUT_MARGIN = 0.1
 # Newton into the other state of a latch.
 RAIL_SHARE = 0.01
 
+# The one state of a cell without inputs, such as a tie cell, has an empty when.
+NO_INPUTS = "(no inputs)"
+
 
 @dataclass(frozen=True)
 class State:
@@ -61,6 +64,10 @@ class State:
 
 
 # STATES
+
+def state_text(when):
+    return when or NO_INPUTS
+
 
 def states(spec):
     """Every input combination; a precharged cell takes the others with the clock at each level, precharge first."""
@@ -253,7 +260,7 @@ def measure(spec, netlist, vdd, head, runner, label):
             level = values[f"s{index}_output{number}"]
             expected = vdd * cells.evaluate(spec.functions[pin], {**state.levels, **state.stored})
             if abs(level - expected) > OUTPUT_MARGIN * vdd:
-                raise CharError(f"{spec.name}: state {state.when} settles with {pin} at {level:.3g} V "
+                raise CharError(f"{spec.name}: state {state_text(state.when)} settles with {pin} at {level:.3g} V "
                                 f"where its function gives {expected:g} V")
         supply, driven = values[f"s{index}_supply"] * 1e12, values[f"s{index}_input"] * 1e12
         results.append({"when": state.when, "state": {**state.levels, **state.stored}, "supply_pw": supply,
@@ -265,19 +272,38 @@ def worst(name, expected, powers):
     """The leakiest state as (when, pW); each expected state must have a positive power."""
     missing = [when for when in expected if when not in powers]
     if missing:
-        raise CharError(f"{name}: no leakage for state {missing[0]}")
+        raise CharError(f"{name}: no leakage for state {state_text(missing[0])}")
     for when in expected:
         if not powers[when] > 0:
-            raise CharError(f"{name}: leakage of state {when} is {powers[when]:g} pW, not positive")
+            raise CharError(f"{name}: leakage of state {state_text(when)} is {powers[when]:g} pW, not positive")
     chosen = max(expected, key=lambda when: powers[when])
     return chosen, powers[chosen]
 
 
-def ratio(ours, kit):
-    """Our worst state over the kit's, each given as (when, pW)."""
-    if not kit[1] > 0:
-        raise CharError(f"kit leakage of {kit[1]:g} pW gives no ratio")
-    return ours[1] / kit[1]
+def ratio(ours, *kits):
+    """Our worst state over the kit's, or over the sum of the worst states of several kit cells, each as (when, pW)."""
+    if not kits:
+        raise CharError("no kit cell to compare with")
+    total = sum(power for _, power in kits)
+    if not total > 0:
+        raise CharError(f"kit leakage of {total:g} pW gives no ratio")
+    return ours[1] / total
+
+
+def compared(ours, kits, printer=print):
+    """Prints the worst states and the figures of one pair and returns its ratio.
+
+    ours and each of kits is (name, expected whens, {when: pW}); the kit side is the sum of
+    each kit cell's own worst state.
+    """
+    picked = [worst(*cell) for cell in [ours, *kits]]
+    names = [cell[0] for cell in [ours, *kits]]
+    printer(", ".join(f"{name} worst state {state_text(when)}" for name, (when, _) in zip(names, picked)))
+    for name, (_, power) in zip(names, picked):
+        printer(figure(f"{name}_worst_pw", power))
+    value = ratio(*picked)
+    printer(figure(f"{ours[0]}_ratio", value))
+    return value
 
 
 # THE LEAKAGE BENCH
@@ -332,7 +358,10 @@ def figure(name, value):
 
 
 def bench(pairs, printer=print):
-    """Our worst state over the kit neighbour's for each pair, at signoff's corner and on its netlists."""
+    """Our worst state over the kit neighbour's for each pair, at signoff's corner and on its netlists.
+
+    A pair is (ours, kit cells); where it names several kit cells, ours is set against their sum.
+    """
     header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
     for path in (header, netlist):
         if not path.is_file():
@@ -345,41 +374,40 @@ def bench(pairs, printer=print):
     root = environment("PDK_ROOT")
 
     # every netlist before any run
-    specs = [(cells.load(ours), kit_spec(kit, root)) for ours, kit in pairs]
-    for spec in itertools.chain.from_iterable(specs):
-        nets(netlist, spec.name)
+    specs = [(cells.load(ours), [kit_spec(kit, root) for kit in kits]) for ours, kits in pairs]
+    for ours, kits in specs:
+        for spec in [ours, *kits]:
+            nets(netlist, spec.name)
 
     def head(title):
         return f"* {title}, {corner}\n.include {header}\n.include {netlist}\n"
 
     runner = Runner(Path(environment("SIGNOFF_DIR")) / "leakage")
     ratios = {}
-    for ours, kit in specs:
-        picked = []
-        for spec in (ours, kit):
+    for ours, kits in specs:
+        measured = []
+        for spec in [ours, *kits]:
             results = measure(spec, netlist, vdd, head, runner, f"{spec.name}.{corner}")
             for item in results:
-                printer(f"{spec.name} state {item['when']}: {item['power_pw']:.6g} pW")
+                printer(f"{spec.name} state {state_text(item['when'])}: {item['power_pw']:.6g} pW")
             powers = {item["when"]: item["power_pw"] for item in results}
-            picked.append(worst(spec.name, [state.when for state in states(spec)], powers))
-        printer(f"{ours.name} worst state {picked[0][0]}, {kit.name} worst state {picked[1][0]}")
-        printer(figure(f"{ours.name}_worst_pw", picked[0][1]))
-        printer(figure(f"{kit.name}_worst_pw", picked[1][1]))
-        ratios[ours.name] = ratio(*picked)
-        printer(figure(f"{ours.name}_ratio", ratios[ours.name]))
+            measured.append((spec.name, [state.when for state in states(spec)], powers))
+        ratios[ours.name] = compared(measured[0], measured[1:], printer)
     return ratios
 
 
 def pair(text):
-    ours, _, kit = text.partition("=")
-    if not ours or not kit:
-        raise argparse.ArgumentTypeError(f"{text!r} is not OURS=KIT")
-    return ours, kit
+    """OURS=KIT, or OURS=KIT+KIT for a cell that stands in for several kit cells, as (ours, kit cells)."""
+    ours, _, kits = text.partition("=")
+    names = kits.split("+")
+    if not ours or not all(names):
+        raise argparse.ArgumentTypeError(f"{text!r} is not OURS=KIT or OURS=KIT+KIT")
+    return ours, tuple(names)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jedom.char.leakage")
-    parser.add_argument("pairs", nargs="+", type=pair, metavar="OURS=KIT")
+    parser.add_argument("pairs", nargs="+", type=pair, metavar="OURS=KIT[+KIT]")
     args = parser.parse_args(argv)
     bench(args.pairs)
 

@@ -1,0 +1,3 @@
+.SUBCKT PHY_X_X_FILL_X4 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,8 @@
+create_clock -name clk -period 2.5 [get_ports clk]
+set_propagated_clock [all_clocks]
+
+set_input_transition 0.08 [get_ports clk]
+set_driving_cell -lib_cell STA_X_X_IN1_X2 -pin Y [get_ports {rn din}]
+set_input_delay 0.5 -clock clk [get_ports {rn din}]
+set_output_delay 0.5 -clock clk [get_ports dout]
+set_load 0.012 [get_ports dout]

@@ -9,7 +9,7 @@ On a fresh machine, from the repository root:
     make          # Python environment, GDS, LEF, extraction, characterisation, Liberty, Verilog, routed block
     make test     # kit neighbours' netlists, pytest, the block's timing check, signoff run on both configurations, then the pending list
 
-`make views` copies the rebuilt LEF, Verilog and Liberty over the committed ones after a change that moves them. `make neighbours` runs each cell and its kit neighbour (`sg13g2_inv_2`, `sg13g2_and2_1`, `sg13g2_dfrbp_1`) through the same characterisation for comparison. The kit's flip-flop is described for our characteriser in `kit/`. Each cell's `notes.md` has the figures.
+`make views` copies the rebuilt LEF, Verilog and Liberty over the committed ones after a change that moves them. `make neighbours` runs each cell and its kit neighbour (`sg13g2_inv_2`, `sg13g2_and2_1`, `sg13g2_dfrbp_1`, `sg13g2_buf_4`) through the same characterisation for comparison. The kit's flip-flop is described for our characteriser in `kit/`. Each cell's `notes.md` has the figures.
 
 ## Tools
 
