@@ -178,3 +178,8 @@ Review of the newest fixes
      - The phase follows the attribute that the pin carries. ``test_clkb_pin_is_held_to_its_high_phase`` in ``tests/test_block_timing.py`` runs OpenSTA on a case cell with a CLKB pin carrying ``min_pulse_width_high``, which passes when legal and fails on its high phase when short. No shipped cell has a CLKB pin yet.
      - none
      - covered
+   * - 23
+     - At 1.5 ns, STA_X_X_DFR_X1 transitions ran up to 3.4 ps long and a fast hold 3.9 ps optimistic.
+     - Each run steps a tenth of its measured output edges and each search resolves 1 ps. ``tests/test_resimulation.py`` re-simulates the entries.
+     - none
+     - covered

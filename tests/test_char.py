@@ -8,6 +8,7 @@ import pytest
 
 from jedom import liberty
 from jedom.char import cell as cells
+from jedom.char import combinational
 from jedom.char.spice import CharError, Runner, parse, stopped_at_the_end
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -318,3 +319,55 @@ def test_cycle_energy_matches_rise_and_fall_power(measured, inverter):
     power = liberty.only(pin(inverter, "Y"), "internal_power")
     tables = lookup(power, "rise_power", slew, load) + lookup(power, "fall_power", slew, load)
     assert internal == pytest.approx(tables, rel=0.05)
+
+
+# TIME STEP FROM THE OUTPUT EDGES
+
+class Recorded:
+    """A runner that answers each job from a table of edges by its step, and keeps the jobs."""
+
+    def __init__(self, edges_by_step):
+        self.edges_by_step, self.jobs = edges_by_step, []
+
+    def run(self, jobs):
+        jobs = list(jobs)
+        self.jobs += jobs
+        return [{"edge": self.edges_by_step(job)} for job in jobs]
+
+
+def test_edge_step_is_a_tenth_of_the_sharpest_edge_in_either_order():
+    assert combinational.edge_step([0.030, 0.017]) == pytest.approx(0.0017)
+    assert combinational.edge_step([0.017, 0.030]) == pytest.approx(0.0017)
+
+
+def test_edge_step_stays_between_its_bounds():
+    assert combinational.edge_step([0.001]) == combinational.FINEST_STEP_NS
+    assert combinational.edge_step([5.0]) == combinational.COARSEST_STEP_NS
+
+
+def test_step_before_any_measurement_takes_the_output_rc_not_a_slow_ramp():
+    spec = cells.load("STA_X_X_DFR_X1")
+    # The old gain of twenty would have allowed a 12.5 ps step on a 2.5 ns ramp.
+    assert combinational.step(spec, 2.5, 0.0005) == pytest.approx(spec.drive_kohm * 0.0025 / 10)
+    assert combinational.step(spec, 0.01, 0.3) == pytest.approx(0.001)
+
+
+def test_resolved_edge_just_past_the_guard():
+    assert combinational.resolved([0.0160], 0.002)
+    assert not combinational.resolved([0.0159, 0.030], 0.002)
+    assert not combinational.resolved([0.030, 0.0159], 0.002)
+
+
+def test_run_whose_edge_the_step_missed_is_repeated_at_a_tenth_of_it():
+    runner = Recorded(lambda job: 0.0174)
+    results, steps = combinational.run_resolved(runner, lambda index, step: (index, step),
+                                                [0.0125, 0.001], lambda values: [values["edge"]], "case")
+    assert steps == [pytest.approx(0.00174), 0.001]
+    assert [job[0] for job in runner.jobs] == [0, 1, 0]
+
+
+def test_run_still_unresolved_after_its_repeat_fails():
+    runner = Recorded(lambda job: 0.0174 if job[1] > 0.005 else 0.0100)
+    with pytest.raises(CharError, match="case: an output edge of 10 ps is still under 8 steps"):
+        combinational.run_resolved(runner, lambda index, step: (index, step), [0.0125],
+                                   lambda values: [values["edge"]], "case")

@@ -122,6 +122,26 @@ def test_bracket_that_fails_at_its_high_end_stops():
         domino.bisect(lambda value: False, 0.0, 1.0, what="search")
 
 
+# TIME STEP
+
+def arc_with(rise, fall):
+    return {"rise_transition": [[rise, 0.1], [rise + 0.01, 0.2]], "fall_transition": [[fall, 0.1], [fall + 0.01, 0.2]]}
+
+
+def test_step_is_a_tenth_of_the_sharpest_edge_at_the_load_in_either_order():
+    spec = cells.load("DOM_N_F_AN2_X1")
+    assert domino.output_step(spec, [arc_with(0.030, 0.015)], spec.loads[0]) == pytest.approx(0.0015)
+    assert domino.output_step(spec, [arc_with(0.015, 0.030)], spec.loads[0]) == pytest.approx(0.0015)
+    assert domino.output_step(spec, [arc_with(0.030, 0.030), arc_with(0.012, 0.030)], spec.loads[0]) == \
+        pytest.approx(0.0012)
+
+
+def test_step_without_a_measured_edge_fails():
+    spec = cells.load("DOM_N_F_AN2_X1")
+    with pytest.raises(CharError, match="no output edge measured"):
+        domino.output_step(spec, [{"cell_rise": [[0.1]]}], spec.loads[0])
+
+
 # DEFINITION AGAINST CHARACTERISATION
 
 def characterised(corner):

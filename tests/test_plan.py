@@ -8,8 +8,8 @@ from jedom.char.plan import Plan
 CASES = Path(__file__).parent / "cases"
 
 # Every plan counts at three corners, so no library comes to 8,000 runs exactly.
-UNDER = {"arcs": Plan(arcs=54), "async": Plan(async_arcs=1, widths=1, leakage=1)}
-OVER = {"arcs": Plan(arcs=53), "flip-flop": Plan(constrained=1, leakage=2)}
+UNDER = {"arcs": Plan(arcs=54), "async": Plan(async_arcs=1, widths=1)}
+OVER = {"arcs": Plan(arcs=53), "flip-flop": Plan(constrained=1, leakage=5)}
 
 
 def test_steps_by_hand():
@@ -17,11 +17,23 @@ def test_steps_by_hand():
     assert plan.steps(32, 2) == 4 + 1
     assert plan.steps(170, 2) == 7 + 1
     assert plan.steps(2, 2) == 2
+    assert plan.steps(1024) == 10 + 1
 
 
 def test_constraint_table_runs_by_hand():
     # the wide first point, 170 ps and 1320 ps brackets twice each along the edges, four narrow inside
-    assert plan.constraint_table_runs((10, 180, 1500)) == 10 + 2 * 8 + 2 * 11 + 4 * 5
+    assert plan.constraint_table_runs((10, 180, 1500)) == 11 + 2 * 9 + 2 * 12 + 4 * 6
+
+
+def test_shaped_constraint_table_runs_by_hand():
+    # the wide first point and eight narrow brackets
+    assert plan.constraint_table_runs((10, 180, 1500), shaped=True) == 11 + 8 * 6
+
+
+def test_corners_after_the_first_count_shaped_tables():
+    flop = Plan(constrained=1)
+    assert plan.library_runs({"flop": flop}) == plan.cell_runs(flop) + 2 * plan.cell_runs(flop, shaped=True)
+    assert plan.library_runs({"flop": flop}) == (11 + 42 + 24) + 2 * (11 + 48)
 
 
 @pytest.mark.parametrize("slews, i, j, span", [((10, 180, 1500), 0, 1, 170), ((10, 180, 1500), 0, 2, 1320),
@@ -31,6 +43,11 @@ def test_constraint_table_runs_by_hand():
                                                ((10, 20, 30), 0, 1, 32)])
 def test_seeded_bracket_spans_the_slew_step_along_the_first_row_and_column(slews, i, j, span):
     assert plan.seeded_bracket_ps(slews, i, j) == span
+
+
+@pytest.mark.parametrize("i, j", [(0, 1), (0, 2), (2, 0), (1, 1)])
+def test_shaped_seeds_take_the_narrow_bracket(i, j):
+    assert plan.seeded_bracket_ps((10, 180, 1500), i, j, shaped=True) == plan.SEEDED_BRACKET_PS
 
 
 def test_first_point_has_no_seeded_bracket():
@@ -92,5 +109,5 @@ def test_a_new_cell_folder_is_counted(tmp_path):
 
 
 def test_domino_runs_by_hand():
-    # three 7 by 7 tables, a 10-run width search, two 10-run setup searches and one leakage transient
-    assert plan.cell_runs(Plan(arcs=3, widths=1, rules=1, leakage=1)) == 3 * 49 + 10 + 2 * 10 + 1
+    # three 7 by 7 tables, an 11-run width search, two 11-run setup searches and one leakage transient
+    assert plan.cell_runs(Plan(arcs=3, widths=1, rules=1, leakage=1)) == 3 * 49 + 11 + 2 * 11 + 1

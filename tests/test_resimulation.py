@@ -23,6 +23,7 @@ FLOOR_NS = 0.002
 # A uniform 0.5 ps step, a thirtieth of the sharpest output edge at this point
 STEP_NS = 0.0005
 SHARP_NS = 0.02
+TAIL_NS = 0.01
 
 # Trip points and the capture criterion of the characterisation
 LOW, MIDDLE, HIGH = 0.2, 0.5, 0.8
@@ -109,7 +110,8 @@ def deck(title, copies, stop, measures):
     lines = [header(title, CORNER, EXTRACTED), f"Vvdd vdd 0 {vdd:g}", "Vvss vss 0 0"]
     for name, waves in copies.items():
         lines += sources(name, waves) + instance(name, LOAD_PF)
-    lines.append(f".tran {STEP_NS:g}n {stop:g}n 0 {STEP_NS:g}n")
+    # The run goes a little past stop, where the last levels are read.
+    lines.append(f".tran {STEP_NS:g}n {stop + TAIL_NS:g}n 0 {STEP_NS:g}n")
     return "\n".join(lines + [f".meas tran {text}" for text in measures] + [".end", ""])
 
 

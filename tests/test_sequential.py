@@ -475,6 +475,68 @@ def test_seeds_follow_the_row_above_inside_the_table():
     assert sequential.seeds_of(found, 1, 1, ["s"])["s"] == pytest.approx(0.028)
 
 
+def test_seeds_along_the_edges_take_the_reference_corner_s_step():
+    found = {(0, 0): {"s": 0.090}, (0, 1): {"s": 0.002}}
+    reference = {(0, 0): {"s": 0.052}, (0, 1): {"s": -0.022}, (0, 2): {"s": -0.223}, (1, 0): {"s": 0.120}}
+    assert sequential.seeds_of(found, 0, 1, ["s"], reference)["s"] == pytest.approx(0.016)
+    assert sequential.seeds_of(found, 0, 2, ["s"], reference)["s"] == pytest.approx(-0.199)
+    assert sequential.seeds_of(found, 1, 0, ["s"], reference)["s"] == pytest.approx(0.158)
+
+
+def test_tables_by_point_and_back():
+    tables = {"s": [[1, 2], [3, 4]], "h": [[5, 6], [7, 8]]}
+    points = sequential.by_point(tables)
+    assert points[(1, 0)] == {"s": 3, "h": 7} and points[(0, 1)] == {"s": 2, "h": 6}
+
+
+# STEP WINDOWS
+
+def test_step_corners_are_two_and_a_half_steps_apart_across_each_window():
+    corners = sequential.step_corners([(1.0, 1.02)], 0.002)
+    assert corners[0] == 1.0 and corners[-1] >= 1.02
+    assert all(b - a == pytest.approx(0.005) for a, b in zip(corners, corners[1:]))
+
+
+def test_overlapping_windows_keep_no_corner_closer_than_half_a_gap():
+    corners = sequential.step_corners([(1.0, 1.02), (1.001, 1.03)], 0.002)
+    assert all(b - a >= 0.0025 - 1e-12 for a, b in zip(corners, corners[1:]))
+    assert corners[-1] >= 1.03
+
+
+def test_step_source_is_one_element_over_continuation_lines():
+    lines = sequential.step_source([(0.5, 0.6)], 0.002)
+    assert lines[0].startswith("Vstep step 0 PWL(0n 0 ") and lines[-1].endswith(")")
+    assert all(line.startswith("+ ") for line in lines[1:])
+
+
+def test_deck_at_the_coarse_step_has_no_step_source():
+    spec = cells.load(CELL)
+    deck = sequential.Deck(spec, TYPICAL, Path("x.spice"), "title")
+    assert "Vstep" not in deck.text(1.0, 0.02, [(0.1, 0.2)])
+    fine = deck.text(1.0, 0.002, [(0.1, 0.2)])
+    assert "Vstep" in fine and re.search(r"^\.tran 0\.002n 1\.01n 0 0\.02n$", fine, re.M)
+
+
+def test_edge_inside_a_window_passes_and_one_past_either_end_fails():
+    fine = [(1.0, 2.0)]
+    sequential.check_windows(fine, 1.0, [("Q", 0.5, 0.1)], 0.002, "case")
+    with pytest.raises(CharError, match="case: Q switches at 1.96 ns, outside"):
+        sequential.check_windows(fine, 1.0, [("Q", 0.96, 0.05)], 0.002, "case")
+    with pytest.raises(CharError, match="case: QN switches at 1.02 ns, outside"):
+        sequential.check_windows(fine, 1.0, [("QN", 0.02, 0.05)], 0.002, "case")
+
+
+def test_edge_of_a_run_at_the_coarse_step_is_not_held_to_windows():
+    sequential.check_windows([(1.0, 2.0)], 1.0, [("Q", 5.0, 0.1)], 0.02, "case")
+
+
+def test_relaxed_crossing_outside_the_windows_fails():
+    relaxed = {"relaxed1": {"q_delay": 0.3e-9, "q_end": 1.2}}
+    sequential.check_relaxed(relaxed, {"relaxed1": 5.0}, [(4.9, 5.5)], (0.002, 0.5, 0.02), "case")
+    with pytest.raises(CharError, match="relaxed1 q crosses at 5.3 ns"):
+        sequential.check_relaxed(relaxed, {"relaxed1": 5.0}, [(4.9, 5.31)], (0.002, 0.5, 0.02), "case")
+
+
 # OUTPUT LOADS
 # Liberty gives each output's delay from its own load, so QN must not slow down when Q is loaded.
 

@@ -11,7 +11,7 @@ module DOM_N_F_AN2_X1 (A, B, CLK, Y);
   assign Y = A&B&CLK;
 
   specify
-    (CLK +=> Y) = (0.0864, 0.1269);
+    (CLK +=> Y) = (0.0864, 0.1270);
     (A +=> Y) = (0.0813);
     (B +=> Y) = (0.0646);
   endspecify

@@ -19,17 +19,17 @@ module STA_X_X_DFR_X1 (D, CLK, RN, Q, QN);
   assign QN = IQN;
 
   specify
-    $setup(posedge D, posedge CLK, 0.0520);
+    $setup(posedge D, posedge CLK, 0.0510);
     $setup(negedge D, posedge CLK, 0.0500);
-    $hold(posedge CLK, posedge D, 0.0300);
+    $hold(posedge CLK, posedge D, 0.0290);
     $hold(posedge CLK, negedge D, 0.0300);
     $width(posedge CLK, 0.1460);
     $width(negedge CLK, 0.1320);
-    $recovery(posedge RN, posedge CLK, 0.0200);
-    $removal(posedge RN, posedge CLK, 0.0440);
-    $width(negedge RN, 0.1360);
+    $recovery(posedge RN, posedge CLK, 0.0180);
+    $removal(posedge RN, posedge CLK, 0.0430);
+    $width(negedge RN, 0.1350);
     (posedge CLK => (Q : D)) = (0.1628, 0.1366);
-    (negedge RN => (Q : 1'b0)) = (0.1090);
+    (negedge RN => (Q : 1'b0)) = (0.1089);
     (posedge CLK => (QN : D)) = (0.2390, 0.2677);
     (negedge RN => (QN : 1'b1)) = (0.2036);
   endspecify

@@ -29,13 +29,15 @@ def main(argv=None):
         netlist = Path(args.extracted) / f"{name}.spice"
         if not netlist.is_file():
             raise CharError(f"{name}: extracted netlist {netlist} is missing")
+        reference = None
         for corner in chosen:
             if spec.ff:
-                result = sequential.characterise(spec, corner, netlist, runner)
+                result = sequential.characterise(spec, corner, netlist, runner, reference)
+                reference = reference or result
             else:
                 result = combinational.characterise(spec, corner, netlist, runner)
             if spec.clock:
-                result.update(domino.characterise(spec, corner, netlist, runner))
+                result.update(domino.characterise(spec, corner, netlist, runner, result["arcs"]))
             path = out / corner.name / f"{name}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(result, indent=1) + "\n")

@@ -26,15 +26,48 @@ def supplies(corner):
     return [f"Vvdd vdd 0 {corner.vdd:g}", "Vvss vss 0 0"]
 
 
-def step(spec, edge, load):
-    """Largest time step, a tenth of the faster of the input ramp and the output's RC.
+# A run resolves each output edge in ten steps. A run whose own edges took fewer than eight
+# is repeated once at a tenth of the sharpest of them.
+EDGE_STEPS = 10
+GUARD_STEPS = 8
+FINEST_STEP_NS = 0.00025
+COARSEST_STEP_NS = 0.02
 
-    The default step of ngspice lets its error control skip over a 30 ps output edge
-    by several picoseconds, so the step is bounded by the edges the run must resolve.
-    A slow ramp sharpens the output by no more than its gain, taken as twenty.
-    """
-    output = max(spec.drive_kohm * (load + 0.002), edge / 20)
-    return min(max(min(edge, output) / 10, 0.0005), 0.02)
+
+def bounded(time_step):
+    return min(max(time_step, FINEST_STEP_NS), COARSEST_STEP_NS)
+
+
+def step(spec, edge, load):
+    """Largest time step of a run that has measured nothing yet: a tenth of the faster of the
+    input ramp and the output's own RC."""
+    return bounded(min(edge, spec.drive_kohm * (load + 0.002)) / EDGE_STEPS)
+
+
+def edge_step(edges):
+    """A tenth of the sharpest of measured output edges, in ns."""
+    return bounded(min(edges) / EDGE_STEPS)
+
+
+def resolved(edges, time_step):
+    return all(edge >= GUARD_STEPS * time_step for edge in edges)
+
+
+def run_resolved(runner, build, steps, edges_of, what):
+    """Runs jobs at their steps and repeats once, at a tenth of its sharpest edge, each run
+    whose edges the step did not resolve. build(index, step) gives a job, edges_of(values)
+    its output edges in ns. Returns the values and the steps that they were taken at."""
+    steps = list(steps)
+    results = runner.run(build(index, time_step) for index, time_step in enumerate(steps))
+    again = [index for index, values in enumerate(results) if not resolved(edges_of(values), steps[index])]
+    for index in again:
+        steps[index] = edge_step(edges_of(results[index]))
+    for index, values in zip(again, runner.run(build(index, steps[index]) for index in again)):
+        if not resolved(edges_of(values), steps[index]):
+            raise CharError(f"{what}: an output edge of {min(edges_of(values)) * 1e3:.3g} ps is still "
+                            f"under {GUARD_STEPS} steps of {steps[index] * 1e3:.3g} ps")
+        results[index] = values
+    return results, steps
 
 
 def pwl(points):
@@ -53,7 +86,7 @@ def opposite(edge):
     return "fall" if edge == "rise" else "rise"
 
 
-def arc_deck(spec, arc, side, corner, netlist, slew, load):
+def arc_deck(spec, arc, side, corner, netlist, slew, load, time_step):
     """One run: the related pin rises and then falls, the output answers each edge.
 
     A data pin of a dynamic cell moves only as its function allows: the clock leaves
@@ -88,7 +121,7 @@ def arc_deck(spec, arc, side, corner, netlist, slew, load):
     lines += drivers(spec, waveforms, {pin: vdd * level for pin, level in side.items()})
     lines.append(instance(spec))
     lines.append(f"Cload {node(arc.pin)} 0 {load:g}p")
-    lines.append(f".tran {step(spec, edge, load):.4g}n {stop:.6g}n 0 {step(spec, edge, load):.4g}n")
+    lines.append(f".tran {time_step:.4g}n {stop:.6g}n 0 {time_step:.4g}n")
 
     related, out = node(arc.related), node(arc.pin)
     middle = TRIP_MIDDLE * vdd
@@ -121,6 +154,34 @@ def arc_deck(spec, arc, side, corner, netlist, slew, load):
     return "\n".join(lines), measures, timing
 
 
+def table_runs(spec, arc, side, corner, netlist, runner):
+    """Every point of an arc's table, a slew row at a time. The first row's step comes from its
+    ramp and the output's RC. Each later row's comes from the sharpest edge that the row before
+    it measured at the same load, since a slower input sharpens no output much."""
+    points, results, timings, edges = [], [], [], {}
+
+    def edges_of(values):
+        return [values[f"slew_{which}"] * 1e9 for which in ("first", "second") if values.get(f"slew_{which}")]
+
+    for i, slew in enumerate(spec.slews):
+        row = [(i, j) for j in range(len(spec.loads))]
+        built = {}
+
+        def build(index, time_step):
+            j = row[index][1]
+            deck, measures, built[index] = arc_deck(spec, arc, side, corner, netlist, slew, spec.loads[j], time_step)
+            return (f"{spec.name}.{corner.name}.{arc.related}{arc.pin}.{i}{j}", deck, measures)
+
+        first = [step(spec, ramp(slew), spec.loads[j]) if i == 0 else edge_step(edges[(i - 1, j)]) for _, j in row]
+        found, _ = run_resolved(runner, build, first, edges_of,
+                                f"{spec.name} {arc.related} to {arc.pin} at {corner.name}, slew {slew}")
+        edges.update((point, edges_of(values)) for point, values in zip(row, found))
+        points += row
+        results += found
+        timings += [built[index] for index in range(len(row))]
+    return points, results, timings
+
+
 def key(state):
     return tuple(sorted(state.items()))
 
@@ -142,13 +203,7 @@ def characterise(spec, corner, netlist, runner, reference=REFERENCE):
     arcs, pins = [], {}
     for arc in spec.arcs:
         side = cells.sensitising(spec, arc)
-        points = [(i, j) for i in range(len(spec.slews)) for j in range(len(spec.loads))]
-        jobs, timings = [], []
-        for i, j in points:
-            deck, measures, timing = arc_deck(spec, arc, side, corner, netlist, spec.slews[i], spec.loads[j])
-            jobs.append((f"{spec.name}.{corner.name}.{arc.related}{arc.pin}.{i}{j}", deck, measures))
-            timings.append(timing)
-        results = runner.run(jobs)
+        points, results, timings = table_runs(spec, arc, side, corner, netlist, runner)
 
         shape = [[0.0] * len(spec.loads) for _ in spec.slews]
         kinds = [f"{kind}_{sense}" if kind == "cell" else f"{sense}_{kind}"

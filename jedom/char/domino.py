@@ -1,7 +1,7 @@
 from concurrent.futures import ThreadPoolExecutor
 
 from jedom.char import plan
-from jedom.char.combinational import REFERENCE, drivers, instance, node, pwl, ramp, step, supplies
+from jedom.char.combinational import REFERENCE, drivers, edge_step, instance, node, pwl, ramp, supplies
 from jedom.char.sequential import least_passing
 from jedom.char.spice import TRIP_MIDDLE, CharError, header
 
@@ -49,7 +49,7 @@ def copy_instance(spec, suffix, shared):
 
 # PRECHARGE WIDTH
 
-def width_deck(spec, corner, netlist, width):
+def width_deck(spec, corner, netlist, width, time_step):
     """One evaluation with every data input high, a clock low phase of the given width
     (between its 50% crossings), then a second evaluation.
 
@@ -80,7 +80,7 @@ def width_deck(spec, corner, netlist, width):
                 lines.append(f"V{node(pin)}{suffix} {node(pin)}{suffix} 0 {vdd:g}")
         lines.append(copy_instance(spec, suffix, [node(clock)]))
         lines.append(f"Cload{suffix} {node(spec.outputs[0])}{suffix} 0 {load:g}p")
-    lines.append(f".tran {step(spec, edge, load):.4g}n {stop + TAIL_NS:.6g}n 0 {step(spec, edge, load):.4g}n")
+    lines.append(f".tran {time_step:.4g}n {stop + TAIL_NS:.6g}n 0 {time_step:.4g}n")
 
     out = node(spec.outputs[0])
     crossing = again + edge / 2
@@ -108,7 +108,7 @@ def width_passes(values, vdd):
 
 # INPUT RULE SETUP
 
-def setup_deck(spec, corner, netlist, setup, data_slew):
+def setup_deck(spec, corner, netlist, setup, data_slew, time_step):
     """An evaluation with every data input high, a long precharge, and the first data
     input falling with its 50% point the given time before the clock's next 50% rise."""
     vdd = corner.vdd
@@ -129,7 +129,6 @@ def setup_deck(spec, corner, netlist, setup, data_slew):
     lines += drivers(spec, waveforms, {pin: vdd for pin in spec.inputs})
     lines.append(instance(spec))
     lines.append(f"Cload {node(spec.outputs[0])} 0 {load:g}p")
-    time_step = step(spec, min(clock_edge, data_edge), load)
     lines.append(f".tran {time_step:.4g}n {stop + TAIL_NS:.6g}n 0 {time_step:.4g}n")
     lines += [f".meas tran stale max v({node(spec.outputs[0])}) from={again:.6g}n to={stop:.6g}n",
               f".meas tran dynamic min {probe(spec, 'dynamic')} from={again:.6g}n to={stop:.6g}n", ".end", ""]
@@ -155,13 +154,23 @@ def bisect(passes, low, high, resolution=RESOLUTION_NS, what="search"):
             return done.value
 
 
-def precharge_width(spec, corner, netlist, runner):
+def output_step(spec, arcs, load):
+    """A tenth of the sharpest output edge that the arc tables measured at a load."""
+    j = spec.loads.index(load)
+    edges = [table[i][j] for arc in arcs for kind in ("rise_transition", "fall_transition") if kind in arc
+             for table in [arc[kind]] for i in range(len(table))]
+    if not edges:
+        raise CharError(f"{spec.name}: no output edge measured at {load} pF")
+    return edge_step(edges)
+
+
+def precharge_width(spec, corner, netlist, runner, time_step):
     edge = ramp(conditions(spec)[0])
     count = [0]
 
     def passes(width):
         count[0] += 1
-        deck, measures, optional = width_deck(spec, corner, netlist, width)
+        deck, measures, optional = width_deck(spec, corner, netlist, width, time_step)
         (values,) = runner.run([(f"{spec.name}.{corner.name}.width{count[0]}", deck, measures, optional)])
         return width_passes(values, corner.vdd)
 
@@ -169,12 +178,12 @@ def precharge_width(spec, corner, netlist, runner):
     return bisect(passes, edge, edge + plan.WIDTH_BRACKET_PS / 1000, what=f"{spec.name} precharge width at {corner.name}")
 
 
-def input_setup(spec, corner, netlist, runner, data_slew):
+def input_setup(spec, corner, netlist, runner, data_slew, time_step):
     count = [0]
 
     def passes(setup):
         count[0] += 1
-        deck, measures = setup_deck(spec, corner, netlist, setup, data_slew)
+        deck, measures = setup_deck(spec, corner, netlist, setup, data_slew, time_step)
         (values,) = runner.run([(f"{spec.name}.{corner.name}.setup{data_slew:g}.{count[0]}", deck, measures)])
         return setup_passes(values, corner.vdd)
 
@@ -182,8 +191,9 @@ def input_setup(spec, corner, netlist, runner, data_slew):
     return bisect(passes, -half, half, what=f"{spec.name} input setup with {data_slew} ns data slew at {corner.name}")
 
 
-def characterise(spec, corner, netlist, runner):
-    """Minimum pulse widths of the clock and the setup of the input rule."""
+def characterise(spec, corner, netlist, runner, arcs):
+    """Minimum pulse widths of the clock and the setup of the input rule, each at a tenth of
+    the sharpest output edge that the arcs measured at its load."""
     if spec.clock is None:
         raise CharError(f"{spec.name}: no precharge clock")
     for pin, level in spec.widths:
@@ -191,8 +201,10 @@ def characterise(spec, corner, netlist, runner):
             raise CharError(f"{spec.name}: only the precharge phase of {spec.clock.pin} is characterised, not {pin} {level}")
     data_slews = setup_conditions(spec)[1] if spec.input_rule else ()
     with ThreadPoolExecutor(len(spec.widths) + len(data_slews)) as pool:
-        widths = [pool.submit(precharge_width, spec, corner, netlist, runner) for _ in spec.widths]
-        setups = [pool.submit(input_setup, spec, corner, netlist, runner, slew) for slew in data_slews]
+        width_step = output_step(spec, arcs, conditions(spec)[1])
+        setup_step = output_step(spec, arcs, setup_conditions(spec)[2])
+        widths = [pool.submit(precharge_width, spec, corner, netlist, runner, width_step) for _ in spec.widths]
+        setups = [pool.submit(input_setup, spec, corner, netlist, runner, slew, setup_step) for slew in data_slews]
         result = {"widths": [{"pin": pin, "level": level, "ns": future.result()}
                              for (pin, level), future in zip(spec.widths, widths)]}
         if setups:

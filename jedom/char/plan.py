@@ -11,11 +11,12 @@ TABLE = 7 * 7
 ASYNC_TABLE = 3 * 3
 CONSTRAINT_TABLE = 3 * 3
 
-# Searches run to 2 ps. The first point of a table bisects a wide bracket and runs an end
-# only where it closes on one. Each later point runs its seed, from its neighbours'
-# results, then steps half its bracket towards the answer and bisects that step, so
-# both take one run past the bisection of their bracket when the answer lies inside it.
-RESOLUTION_PS = 2
+# Searches run to 1 ps, half the tolerance of the smallest entries. The first point of a
+# table bisects a wide bracket and runs an end only where it closes on one. Each later
+# point runs its seed, from its neighbours' results, then steps half its bracket towards
+# the answer and bisects that step, so both take one run past the bisection of their
+# bracket when the answer lies inside it.
+RESOLUTION_PS = 1
 FIRST_BRACKET_PS = 1024
 SEEDED_BRACKET_PS = 32
 WIDTH_BRACKET_PS = 1024
@@ -62,31 +63,35 @@ def steps(bracket_ps, resolution_ps=RESOLUTION_PS):
     return bisections + (1 if bisections else 2)
 
 
-def seeded_bracket_ps(slews_ps, i, j):
+def seeded_bracket_ps(slews_ps, i, j, shaped=False):
     """Span of the seeded bracket at point (i, j) of a constraint table.
 
     Along the first row or column the seed is the neighbour's result one slew step away,
     and a constraint moves by up to half that step either way, so the bracket spans the
-    step. Inside the table the seed is extrapolated from three neighbours and the plan
-    counts the narrow bracket, which the flip-flop's points at the slowest data slew miss.
+    step. Where the first corner's table shapes the seed, moving it by the step that that
+    table took there, and inside the table, where the seed is extrapolated from three
+    neighbours, the plan counts the narrow bracket. The flip-flop's points at the slowest
+    data slew miss it.
     """
     if (i, j) == (0, 0):
         raise ValueError("the first point of a table has no seed")
-    if i and j:
+    if (i and j) or shaped:
         return SEEDED_BRACKET_PS
     along = i or j
     return max(SEEDED_BRACKET_PS, slews_ps[along] - slews_ps[along - 1])
 
 
-def constraint_table_runs(slews_ps=CONSTRAINT_SLEWS_PS):
+def constraint_table_runs(slews_ps=CONSTRAINT_SLEWS_PS, shaped=False):
     points = [(i, j) for i in range(len(slews_ps)) for j in range(len(slews_ps)) if (i, j) != (0, 0)]
-    return steps(FIRST_BRACKET_PS) + sum(steps(seeded_bracket_ps(slews_ps, i, j)) for i, j in points)
+    return steps(FIRST_BRACKET_PS) + sum(steps(seeded_bracket_ps(slews_ps, i, j, shaped)) for i, j in points)
 
 
-def cell_runs(plan):
+def cell_runs(plan, shaped=False):
+    """Runs of a cell at one corner; shaped at a corner after the first, whose constraint
+    tables shape the seeds."""
     return (plan.arcs * TABLE
             + plan.async_arcs * ASYNC_TABLE
-            + plan.constrained * constraint_table_runs(plan.constraint_slews_ps)
+            + plan.constrained * constraint_table_runs(plan.constraint_slews_ps, shaped)
             + plan.widths * steps(WIDTH_BRACKET_PS)
             + plan.rules * SETUP_SEARCHES * steps(SETUP_BRACKET_PS)
             + plan.leakage)
@@ -142,14 +147,18 @@ def library(cells=definitions.CELLS):
 
 def library_runs(cells=None, corners=CORNERS):
     cells = library() if cells is None else cells
-    return corners * sum(cell_runs(plan) for plan in cells.values())
+    return sum(runs_at_corners(plan, corners) for plan in cells.values())
+
+
+def runs_at_corners(plan, corners=CORNERS):
+    return cell_runs(plan) + (corners - 1) * cell_runs(plan, shaped=True)
 
 
 def main(cells=None):
     library_plan = library() if cells is None else cells
     total = library_runs(library_plan)
     for name, plan in library_plan.items():
-        print(f"{name:18} {CORNERS * cell_runs(plan):6d}")
+        print(f"{name:18} {runs_at_corners(plan):6d}")
     print(f"{'library':18} {total:6d} of {BUDGET_RUNS}")
     for name, kind in (("STA_X_X_IN1_X2", "the inverter"), ("STA_X_X_DFR_X1", "the flip-flop")):
         cost = MEASURED_CPU_S[name]

@@ -3,7 +3,8 @@ from dataclasses import dataclass, field
 
 from jedom.char import leakage as leakages
 from jedom.char import plan
-from jedom.char.combinational import REFERENCE, node, pwl, ramp, step
+from jedom.char.combinational import (COARSEST_STEP_NS, REFERENCE, edge_step, node, pwl, ramp, run_resolved,
+                                      step)
 from jedom.char.spice import TRIP_HIGH, TRIP_LOW, TRIP_MIDDLE, CharError, header
 
 # Shares of VDD and of the relaxed delay within which an output counts as correct
@@ -158,6 +159,52 @@ def waveform(points, vdd):
     return [(time, level * vdd) for time, level in first + points]
 
 
+# STEP WINDOWS
+# With the kit's OSDI models ngspice takes its largest step wherever it may, however sharp
+# an edge. A run is therefore given the coarse step and a source of its own whose corners lie
+# 2.5 fine steps apart across each window where an output may move. ngspice lands on every
+# corner and restarts at a tenth of the gap, doubling from there, so no step inside a window
+# is longer than the fine one. Outside the windows every input is at rest.
+
+WINDOW_GAP_STEPS = 2.5
+WINDOW_LEAD_NS = 0.1
+CORNERS_PER_LINE = 12
+
+
+def step_corners(windows, time_step):
+    """Corner times in ns across each window (begin, end); where windows overlap, a corner
+    closer than half a gap to the one before it is left out."""
+    gap = WINDOW_GAP_STEPS * time_step
+    corners = []
+    for begin, end in windows:
+        begin = max(begin, 0.0)
+        if end > begin:
+            corners += [begin + index * gap for index in range(int((end - begin) / gap) + 2)]
+    kept = []
+    for corner in sorted(corners):
+        if not kept or corner - kept[-1] >= gap / 2:
+            kept.append(corner)
+    return kept
+
+
+def step_source(windows, time_step):
+    points = [f"{time:.6g}n 0" for time in [0.0] + [t for t in step_corners(windows, time_step) if t > 0]]
+    lines = ["Vstep step 0 PWL(" + " ".join(points[:CORNERS_PER_LINE])]
+    lines += ["+ " + " ".join(points[index:index + CORNERS_PER_LINE])
+              for index in range(CORNERS_PER_LINE, len(points), CORNERS_PER_LINE)]
+    lines[-1] += ")"
+    return lines
+
+
+def windows_after(moves, response):
+    """A window over each input edge (start, duration) and the response time after it."""
+    return [(start - WINDOW_LEAD_NS, start + duration + response) for start, duration in moves]
+
+
+def inside(windows, begin, end):
+    return any(low <= begin and end <= high for low, high in windows)
+
+
 # DECKS
 # A deck holds copies of the cell, each with its own supply, sources and loads, so
 # several cases of one search step share a run and each copy's energy stays its own.
@@ -187,7 +234,7 @@ class Deck:
         if optional:
             self.optional.append(name)
 
-    def text(self, stop, time_step):
+    def text(self, stop, time_step, windows=()):
         spec, vdd = self.spec, self.corner.vdd
         lines = [header(self.title, self.corner, self.netlist), "Vvss vss 0 0"]
         for copy in self.copies:
@@ -198,11 +245,15 @@ class Deck:
             nets = " ".join(self.net(copy, pin) for pin in spec.ports)
             lines.append(f"X{copy.name} {nets} vdd_{copy.name} vss {spec.name}")
             lines += [f"C{node(pin)}_{copy.name} {self.net(copy, pin)} 0 {copy.load:g}p" for pin in spec.outputs]
-        lines.append(f".tran {time_step:.4g}n {stop + TAIL_NS:.6g}n 0 {time_step:.4g}n")
+        largest = time_step
+        if windows and time_step < COARSEST_STEP_NS:
+            lines += step_source(windows, time_step)
+            largest = COARSEST_STEP_NS
+        lines.append(f".tran {time_step:.4g}n {stop + TAIL_NS:.6g}n 0 {largest:.4g}n")
         return "\n".join(lines + self.lines + [".end", ""])
 
-    def job(self, label, stop, time_step):
-        return (label, self.text(stop, time_step), self.measures, self.optional)
+    def job(self, label, stop, time_step, windows=()):
+        return (label, self.text(stop, time_step, windows), self.measures, self.optional)
 
 
 def settle(spec, duration, load):
@@ -210,10 +261,6 @@ def settle(spec, duration, load):
     return 2 * duration + SETTLE_NS + spec.settle_ns_per_pf * load
 
 
-def search_step(duration):
-    """Largest time step of a search run. A search decides on a 10% delay band to 2 ps,
-    which a 2 ps step resolves to well under a picosecond."""
-    return min(max(duration / 10, RESOLUTION_NS), 0.02)
 
 
 def levels_of(spec, state):
@@ -282,11 +329,12 @@ def label(spec, corner, *parts):
 
 # CLOCK TO OUTPUT ARCS
 
-def arc_deck(spec, corner, netlist, slew, load):
+def arc_deck(spec, corner, netlist, slew, load, time_step):
     """One run: the clock captures the opposite of the forced state, then the forced state,
     with data changed while the clock is low and settled long before each edge. Each
     window runs from one rising clock edge to the next and holds one capture, one clock
-    fall and one data change, so the two windows differ only in their output edges."""
+    fall and one data change, so the two windows differ only in their output edges.
+    Every input edge is stepped finely, so the energy of each window is too."""
     vdd, clock, data = corner.vdd, spec.ff.clock, spec.ff.data[0]
     state = forced_state(spec)
     duration, data_duration = ramp(slew), ramp(spec.slews[0])
@@ -320,7 +368,35 @@ def arc_deck(spec, corner, netlist, slew, load):
         deck.measure(f"{which}_supply", f"integ i(vvdd_arc) from={begin:.6g}n to={end:.6g}n")
     deck.measure("clock_rise_charge", f"integ i(v{node(clock)}_arc) from={first:.6g}n to={first + high:.6g}n")
     deck.measure("clock_fall_charge", f"integ i(v{node(clock)}_arc) from={first + high:.6g}n to={change:.6g}n")
-    return deck.job(label(spec, corner, node(clock), slew, load), stop, step(spec, duration, load)), windows, captures
+
+    moves = [(at, duration) for at in (first, first + high, second, second + high)]
+    moves += [(change, data_duration), (change + period, data_duration)]
+    fine = windows_after(moves, settle(spec, 0, load))
+    edges = {"first": first + duration / 2, "second": second + duration / 2}
+    job = deck.job(label(spec, corner, node(clock), slew, load), stop, time_step, fine)
+    return job, {"windows": windows, "captures": captures, "fine": fine, "edges": edges}
+
+
+def output_edges(values, prefix, pins):
+    """The 20-80% transitions in ns that a run measured, as (pin, 50% time from the reference, transition)."""
+    return [(pin, values[f"{prefix}_{node(pin)}_delay"] * 1e9, values[f"{prefix}_{node(pin)}_slew"] * 1e9)
+            for pin in pins]
+
+
+def edge_span(at, transition):
+    """Where an output's 20% to 80% swing can lie around its 50% point: half the transition
+    before it, as on a ramp, and a whole one after, longer than an RC edge's tail."""
+    return at - transition / 2, at + transition
+
+
+def check_windows(fine, reference, found, time_step, what):
+    """Each measured output edge lies in a step window."""
+    if time_step >= COARSEST_STEP_NS:
+        return
+    for pin, delay, transition in found:
+        at = reference + delay
+        if not inside(fine, *edge_span(at, transition)):
+            raise CharError(f"{what}: {pin} switches at {at:.4g} ns, outside the step windows {fine}")
 
 
 def energy(values, which, vdd, load, window, leakage_pw):
@@ -336,36 +412,71 @@ def mean_leakage(states):
 
 
 def clock_arcs(spec, corner, netlist, runner, leakage_pw):
+    """The 7 by 7 tables, a slew row at a time: the first row's step comes from its ramp and the
+    outputs' RC, each later row's from the sharpest edge that the row before measured at the
+    same load. Returns the tables, the clock's capacitance and every edge measured, by load."""
     vdd = corner.vdd
-    points = [(i, j) for i in range(len(spec.slews)) for j in range(len(spec.loads))]
-    built = [arc_deck(spec, corner, netlist, spec.slews[i], spec.loads[j]) for i, j in points]
-    results = runner.run(job for job, _, _ in built)
-
     shape = [[0.0] * len(spec.loads) for _ in spec.slews]
     kinds = ("cell_rise", "rise_transition", "rise_power", "cell_fall", "fall_transition", "fall_power")
     tables = {pin: {kind: [row[:] for row in shape] for kind in kinds} for pin in spec.outputs}
-    for (i, j), values, (_, windows, captures) in zip(points, results, built):
-        load = spec.loads[j]
-        for which, state in captures.items():
-            levels = levels_of(spec, state)
-            # Q and QN switch in one event, so each output carries an equal share of its energy.
-            share = energy(values, which, vdd, load, windows[which], leakage_pw) / len(levels)
-            for pin, level in levels.items():
-                delay, slew = values[f"{which}_{node(pin)}_delay"], values[f"{which}_{node(pin)}_slew"]
-                if delay <= 0 or slew <= 0:
-                    raise CharError(f"{spec.name} {spec.ff.clock} to {pin} at {corner.name}: non-positive delay "
-                                    f"or slew at slew {spec.slews[i]}, load {load}")
-                direction = sense(level)
-                tables[pin][f"cell_{direction}"][i][j] = delay * 1e9
-                tables[pin][f"{direction}_transition"][i][j] = slew * 1e9
-                tables[pin][f"{direction}_power"][i][j] = share * 1e12
+    measured = {load: [] for load in spec.loads}
+    charges, previous = None, []
 
-    charges = results[points.index(REFERENCE)]
+    for i, slew in enumerate(spec.slews):
+        built = {}
+
+        def build(j, time_step):
+            job, built[j] = arc_deck(spec, corner, netlist, slew, spec.loads[j], time_step)
+            return job
+
+        def edges_of(values):
+            return [found[2] for which in ("first", "second") for found in output_edges(values, which, spec.outputs)]
+
+        first = [step(spec, ramp(slew), load) if i == 0 else edge_step(previous[j]) for j, load in enumerate(spec.loads)]
+        results, taken = run_resolved(runner, build, first, edges_of, f"{spec.name} {spec.ff.clock} at {corner.name}, "
+                                      f"slew {slew}")
+        previous = []
+        for j, values in enumerate(results):
+            load, timing = spec.loads[j], built[j]
+            what = f"{spec.name} {spec.ff.clock} to outputs at {corner.name}, slew {slew}, load {load}"
+            for which, state in timing["captures"].items():
+                levels = levels_of(spec, state)
+                found = output_edges(values, which, levels)
+                check_windows(timing["fine"], timing["edges"][which], found, taken[j], what)
+                # Q and QN switch in one event, so each output carries an equal share of its energy.
+                share = energy(values, which, vdd, load, timing["windows"][which], leakage_pw) / len(levels)
+                for pin, delay, transition in found:
+                    if delay <= 0 or transition <= 0:
+                        raise CharError(f"{what}: non-positive delay or slew")
+                    direction = sense(levels[pin])
+                    tables[pin][f"cell_{direction}"][i][j] = delay
+                    tables[pin][f"{direction}_transition"][i][j] = transition
+                    tables[pin][f"{direction}_power"][i][j] = share * 1e12
+            previous.append(edges_of(values))
+            measured[load] += [(transition, delay) for which in ("first", "second")
+                               for _, delay, transition in output_edges(values, which, spec.outputs)]
+            if (i, j) == REFERENCE:
+                charges = values
+
     capacitance = {"rise": abs(charges["clock_rise_charge"]) / vdd * 1e12,
                    "fall": abs(charges["clock_fall_charge"]) / vdd * 1e12}
     arcs = [{"related": spec.ff.clock, "pin": pin, "type": "rising_edge", "sense": "non_unate",
              "edges": ["rise", "fall"], **tables[pin]} for pin in spec.outputs]
-    return arcs, capacitance
+    return arcs, capacitance, measured
+
+
+def fine_step(measured, load):
+    """The step of a run at a load: a tenth of the sharpest output edge measured there."""
+    return edge_step([transition for transition, _ in measured[load]])
+
+
+def response(measured, load):
+    """Time after an input edge ends within which an output that moves with the relaxed timing,
+    or up to the delay band later, has crossed and settled: the slowest delay measured at the
+    load and its band, and two of the slowest transitions."""
+    delay = max(delay for _, delay in measured[load])
+    transition = max(transition for transition, _ in measured[load])
+    return (1 + DELAY_BAND) * delay + 2 * transition + WINDOW_LEAD_NS
 
 
 # ASYNCHRONOUS ARCS
@@ -377,7 +488,7 @@ def side_name(clock, data):
     return f"c{clock}d{data}"
 
 
-def async_deck(spec, corner, netlist, slew, load):
+def async_deck(spec, corner, netlist, slew, load, time_step):
     """One copy for each clock and data level: the outputs hold the opposite of the forced
     state, then the asynchronous pin asserts with the given slew and later releases."""
     clock, data = spec.ff.clock, spec.ff.data[0]
@@ -416,43 +527,62 @@ def async_deck(spec, corner, netlist, slew, load):
                      f"integ i(v{node(pin)}_{copy.name}) from={assert_at:.6g}n to={release:.6g}n")
         deck.measure(f"{copy.name}_release_charge",
                      f"integ i(v{node(pin)}_{copy.name}) from={release:.6g}n to={stop:.6g}n")
-    job = deck.job(label(spec, corner, node(pin), slew, load), stop, step(spec, duration, load))
-    return job, (assert_at, release)
+    fine = windows_after([(assert_at, duration), (release, duration)], settle(spec, 0, load))
+    job = deck.job(label(spec, corner, node(pin), slew, load), stop, time_step, fine)
+    return job, {"window": (assert_at, release), "fine": fine, "edge": assert_at + duration / 2}
 
 
-def async_arcs(spec, corner, netlist, runner, leakage_pw):
-    """3 by 3 tables of the asynchronous pin to each output, each entry from the slowest side state."""
+def async_arcs(spec, corner, netlist, runner, leakage_pw, measured):
+    """3 by 3 tables of the asynchronous pin to each output, each entry from the slowest side
+    state, a slew row at a time. The first row's step comes from the clock arcs' sharpest edge
+    at the same load, each later row's from the row before."""
     vdd = corner.vdd
     pin, active = spec.ff.asynchronous[0]
     state = forced_state(spec)
     slews, loads = spec.async_slews, spec.async_loads
-    points = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
-    built = [async_deck(spec, corner, netlist, slews[i], loads[j]) for i, j in points]
-    results = runner.run(job for job, _ in built)
     sides = [side_name(*side) for side in SIDE_STATES]
+    levels = levels_of(spec, state)
+    tables = {out: {kind: [[0.0] * len(loads) for _ in slews]
+                    for kind in (f"cell_{sense(level)}", f"{sense(level)}_transition", f"{sense(level)}_power")}
+              for out, level in levels.items()}
+    slowest = {out: [[""] * len(loads) for _ in slews] for out in levels}
+    charges, previous = None, []
 
-    arcs = []
-    for out, level in levels_of(spec, state).items():
-        direction = sense(level)
-        tables = {kind: [[0.0] * len(loads) for _ in slews]
-                  for kind in (f"cell_{direction}", f"{direction}_transition", f"{direction}_power")}
-        slowest = [[""] * len(loads) for _ in slews]
-        for (i, j), values, (_, window) in zip(points, results, built):
-            what = f"{spec.name} {pin} to {out} at {corner.name}, slew {slews[i]}, load {loads[j]}"
-            side, delay = worst({name: values[f"{name}_{node(out)}_delay"] for name in sides}, what)
-            slew = values[f"{side}_{node(out)}_slew"]
-            if delay <= 0 or slew <= 0:
-                raise CharError(f"{what}: non-positive delay or slew")
-            share = energy(values, side, vdd, loads[j], window, leakage_pw) / len(spec.outputs)
-            tables[f"cell_{direction}"][i][j] = delay * 1e9
-            tables[f"{direction}_transition"][i][j] = slew * 1e9
-            tables[f"{direction}_power"][i][j] = share * 1e12
-            slowest[i][j] = side
-        arcs.append({"related": pin, "pin": out, "type": "preset" if level else "clear",
-                     "sense": "positive_unate" if level == active else "negative_unate", "edges": [direction],
-                     "slews": slews, "loads": loads, "side_states": slowest, **tables})
+    def edges_of(values):
+        return [values[f"{side}_{node(out)}_slew"] * 1e9 for side in sides for out in levels]
 
-    charges = results[points.index((1, 1))]
+    for i, slew in enumerate(slews):
+        built = {}
+
+        def build(j, time_step):
+            job, built[j] = async_deck(spec, corner, netlist, slew, loads[j], time_step)
+            return job
+
+        first = [fine_step(measured, load) if i == 0 else edge_step(previous[j]) for j, load in enumerate(loads)]
+        results, taken = run_resolved(runner, build, first, edges_of, f"{spec.name} {pin} at {corner.name}, slew {slew}")
+        previous = [edges_of(values) for values in results]
+        for j, values in enumerate(results):
+            timing = built[j]
+            for out, level in levels.items():
+                direction = sense(level)
+                what = f"{spec.name} {pin} to {out} at {corner.name}, slew {slew}, load {loads[j]}"
+                side, _ = worst({name: values[f"{name}_{node(out)}_delay"] for name in sides}, what)
+                (_, delay, transition), = output_edges(values, side, [out])
+                if delay <= 0 or transition <= 0:
+                    raise CharError(f"{what}: non-positive delay or slew")
+                check_windows(timing["fine"], timing["edge"], [(out, delay, transition)], taken[j], what)
+                share = energy(values, side, vdd, loads[j], timing["window"], leakage_pw) / len(spec.outputs)
+                tables[out][f"cell_{direction}"][i][j] = delay
+                tables[out][f"{direction}_transition"][i][j] = transition
+                tables[out][f"{direction}_power"][i][j] = share * 1e12
+                slowest[out][i][j] = side
+            if (i, j) == (1, 1):
+                charges = values
+
+    arcs = [{"related": pin, "pin": out, "type": "preset" if level else "clear",
+             "sense": "positive_unate" if level == active else "negative_unate", "edges": [sense(level)],
+             "slews": slews, "loads": loads, "side_states": slowest[out], **tables[out]}
+            for out, level in levels.items()]
     capacitance = {}
     for edge_name, kind in ((sense(active), "assert"), (sense(1 - active), "release")):
         found = {side: abs(charges[f"{side}_{kind}_charge"]) / vdd * 1e12 for side in sides}
@@ -479,7 +609,7 @@ def data_captures(case):
     return new if kind == "setup" else 1 - new
 
 
-def data_deck(spec, corner, netlist, data_slew, clock_slew, load, values, relaxed=True):
+def data_deck(spec, corner, netlist, data_slew, clock_slew, load, values, stepping, relaxed=True):
     """The clock captures twice. Before the second edge each relaxed copy's data moves long
     before it, a setup case's data moves its value before the edge's 50% point and a hold
     case's data moves its value after it, away from the level that the edge must capture."""
@@ -502,7 +632,7 @@ def data_deck(spec, corner, netlist, data_slew, clock_slew, load, values, relaxe
                 f"clock slew {clock_slew} ns, load {load} pF, {corner.name}")
     pin, reset = start_up(spec)
     clock_wave = pulse(START_NS, clock_duration, high, 0, 1) + edge(second, clock_duration, 0, 1)
-    captures = {}
+    captures, moves = {}, [(second, clock_duration)]
     for level in (1, 0) if relaxed else ():
         data_wave = edge(quiet, data_duration, 1 - level, level)
         deck.add(Copy(relaxed_name(level), {}, {clock: clock_wave, data: data_wave, pin: reset}, load))
@@ -514,6 +644,7 @@ def data_deck(spec, corner, netlist, data_slew, clock_slew, load, values, relaxe
         else:
             data_wave = edge(quiet, data_duration, 1 - level, level) + \
                 edge(middle + value - data_duration / 2, data_duration, level, 1 - level)
+        moves.append((data_wave[-2][0], data_duration))
         deck.add(Copy(case, {}, {clock: clock_wave, data: data_wave, pin: reset}, load))
         captures[case] = level
     for copy in deck.copies:
@@ -522,10 +653,12 @@ def data_deck(spec, corner, netlist, data_slew, clock_slew, load, values, relaxe
         name = relaxed_name(level)
         deck.measure(f"{name}_charge", f"integ i(v{node(data)}_{name}) from={quiet:.6g}n "
                      f"to={relaxed_done + CHARGE_NS:.6g}n")
-    return deck.text(stop, search_step(min(clock_duration, data_duration))), deck.measures, deck.optional, captures, middle
+    time_step, reach, _ = stepping
+    fine = windows_after(moves, reach)
+    return deck.text(stop, time_step, fine), deck.measures, deck.optional, captures, middle, fine
 
 
-def async_constraint_deck(spec, corner, netlist, pin_slew, clock_slew, load, values, relaxed=True):
+def async_constraint_deck(spec, corner, netlist, pin_slew, clock_slew, load, values, stepping, relaxed=True):
     """The asynchronous pin holds the forced state from the start and releases before one
     clock edge: long before it in the relaxed copy, the recovery case's value before its
     50% point and the removal case's value after it. The data pin holds the other state."""
@@ -555,7 +688,10 @@ def async_constraint_deck(spec, corner, netlist, pin_slew, clock_slew, load, val
         else:
             crossing_measures(deck, copy, levels_of(spec, 1 - state), second, stop)
     captures = {name: (state if name == "removal" else 1 - state) for name in releases}
-    return deck.text(stop, search_step(min(clock_duration, pin_duration))), deck.measures, deck.optional, captures, middle
+    time_step, reach, _ = stepping
+    moves = [(second, clock_duration)] + [(releases[case], pin_duration) for case in values]
+    fine = windows_after(moves, reach)
+    return deck.text(stop, time_step, fine), deck.measures, deck.optional, captures, middle, fine
 
 
 def relaxed_captures(spec, values, captures, middle, what):
@@ -578,7 +714,21 @@ def judge(spec, vdd, values, cases, captures, middle, relaxed):
     return passed
 
 
-def constraint_point(spec, corner, netlist, runner, builder, cases, slews, seeds, tag, bracket_ns):
+def check_relaxed(relaxed, references, fine, stepping, what):
+    """Each relaxed output edge, taken as the slowest transition at its load, lies in a step window:
+    relaxed holds each copy's PIN_delay in s from its reference edge's 50% point in ns."""
+    time_step, _, transition = stepping
+    if time_step >= COARSEST_STEP_NS:
+        return
+    for copy, found in relaxed.items():
+        for key, delay in found.items():
+            if key.endswith("_delay"):
+                at = references[copy] + delay * 1e9
+                if not inside(fine, *edge_span(at, transition)):
+                    raise CharError(f"{what}: {copy} {key[:-6]} crosses at {at:.4g} ns, outside the step windows {fine}")
+
+
+def constraint_point(spec, corner, netlist, runner, builder, cases, slews, seeds, tag, bracket_ns, stepping):
     """Searches every case at one table point side by side, the relaxed copies in the first
     run only. seeds None starts from the wide bracket and ignores bracket_ns, and seeds otherwise
     sit in the middle of a bracket of bracket_ns. Returns the results and the relaxed captures."""
@@ -598,12 +748,15 @@ def constraint_point(spec, corner, netlist, runner, builder, cases, slews, seeds
     def run(values):
         first = not relaxed
         count[0] += 1
-        text, measures, optional, captures, middle = builder(spec, corner, netlist, constrained_slew, clock_slew,
-                                                              load, values, relaxed=first)
+        text, measures, optional, captures, middle, fine = builder(spec, corner, netlist, constrained_slew, clock_slew,
+                                                                    load, values, stepping, relaxed=first)
         name = label(spec, corner, tag, constrained_slew, clock_slew, count[0])
         (measured,) = runner.run([(name, text, measures, optional)])
         if first:
-            relaxed.update(relaxed_captures(spec, measured, captures, middle, name))
+            found = relaxed_captures(spec, measured, captures, middle, name)
+            check_relaxed({relaxed_name(level): capture for level, capture in found.items()},
+                          {relaxed_name(level): middle for level in found}, fine, stepping, name)
+            relaxed.update(found)
             relaxed["charges"] = {key: value for key, value in measured.items() if key.endswith("_charge")}
         return judge(spec, corner.vdd, measured, list(values), captures, middle, relaxed)
 
@@ -621,21 +774,26 @@ def seed_points(i, j):
     return [(i, j - 1), (i - 1, j), (i - 1, j - 1)]
 
 
-def seeds_of(found, i, j, cases):
-    """The seed of a table point: along the first row or column its neighbour's result,
-    elsewhere the neighbour before it in the row moved by the step that the row above
-    took between the same columns."""
+def seeds_of(found, i, j, cases, reference=None):
+    """The seed of a table point. Inside the table it is the neighbour before it in the row
+    moved by the step that the row above took between the same columns. Along the first row
+    or column it is the neighbour's result, moved by the step that the reference corner's
+    table took there where one is given."""
     points = seed_points(i, j)
     if len(points) == 1:
-        return found[points[0]]
+        (before,) = points
+        if reference is None:
+            return found[before]
+        return {case: found[before][case] + reference[(i, j)][case] - reference[before][case] for case in cases}
     before, above, corner = (found[point] for point in points)
     return {case: before[case] + above[case] - corner[case] for case in cases}
 
 
-def constraint_table(spec, corner, netlist, runner, builder, cases, tag):
+def constraint_table(spec, corner, netlist, runner, builder, cases, tag, stepping, reference=None):
     """3 by 3 tables by constrained slew (rows) and clock slew (columns). The first point
     starts wide and every later one from its seed, as soon as the points it needs are done.
-    Returns the tables and the relaxed captures of every point."""
+    reference holds another corner's results by point, which shape the seeds of the first
+    row and column. Returns the tables and the relaxed captures of every point."""
     slews = spec.constraint_slews
     slews_ps = [round(slew * 1000) for slew in slews]
     points = [(i, j) for i in range(len(slews)) for j in range(len(slews))]
@@ -647,9 +805,10 @@ def constraint_table(spec, corner, netlist, runner, builder, cases, tag):
         if (i, j) == (0, 0):
             seeds, bracket = None, None
         else:
-            seeds, bracket = seeds_of(found, i, j, cases), plan.seeded_bracket_ps(slews_ps, i, j) / 1000
+            seeds = seeds_of(found, i, j, cases, reference)
+            bracket = plan.seeded_bracket_ps(slews_ps, i, j, shaped=reference is not None) / 1000
         found[(i, j)], relaxed[(i, j)] = constraint_point(spec, corner, netlist, runner, builder, cases,
-                                                          (slews[i], slews[j]), seeds, tag, bracket)
+                                                          (slews[i], slews[j]), seeds, tag, bracket, stepping)
 
     # Points are submitted in row order, so every point a seed needs is submitted before it.
     with ThreadPoolExecutor(len(points)) as pool:
@@ -659,6 +818,12 @@ def constraint_table(spec, corner, netlist, runner, builder, cases, tag):
             future.result()
     tables = {case: [[found[(i, j)][case] for j in range(len(slews))] for i in range(len(slews))] for case in cases}
     return tables, relaxed
+
+
+def by_point(tables):
+    """Tables of each case, as {case: rows}, turned into results by point, {(i, j): {case: value}}."""
+    return {(i, j): {case: rows[i][j] for case, rows in tables.items()}
+            for i in range(len(next(iter(tables.values())))) for j in range(len(next(iter(tables.values()))[0]))}
 
 
 def names(levels):
@@ -685,7 +850,7 @@ def width_cases(spec, pin):
     return [f"{kind}{value}" for value in (0, 1)]
 
 
-def width_deck(spec, corner, netlist, pin, level, values, relaxed=True):
+def width_deck(spec, corner, netlist, pin, level, values, stepping, relaxed=True):
     """Each case takes a pulse of the width given, and each relaxed copy the same pulse held
     long. A clock case captures new data at the pulse's rising edge; an asynchronous case
     forces the state from its first edge. Returns the deck parts, each copy's captured
@@ -732,10 +897,13 @@ def width_deck(spec, corner, netlist, pin, level, values, relaxed=True):
     stop = max(starts[case] + width for case, width in widths.items()) + 2 * duration + settle(spec, duration, load)
     for copy in deck.copies:
         crossing_measures(deck, copy, levels_of(spec, captures[copy.name]), starts[copy.name], stop)
-    return deck.text(stop, search_step(duration)), deck.measures, deck.optional, captures, references
+    time_step, reach, _ = stepping
+    moves = [(at, duration) for case, width in widths.items() for at in (starts[case], starts[case] + width)]
+    fine = windows_after(moves, reach)
+    return deck.text(stop, time_step, fine), deck.measures, deck.optional, captures, references, fine
 
 
-def pulse_width(spec, corner, netlist, runner, pin, level):
+def pulse_width(spec, corner, netlist, runner, pin, level, stepping):
     """The least width at which every case passes, as the worst of the cases' searches."""
     cases = width_cases(spec, pin)
     searches = {case: least_passing(0.0, WIDTH_BRACKET_NS, what=f"{spec.name} {pin} {level} width {case} at {corner.name}")
@@ -745,13 +913,15 @@ def pulse_width(spec, corner, netlist, runner, pin, level):
     def run(values):
         first = not relaxed
         count[0] += 1
-        text, measures, optional, captures, references = width_deck(spec, corner, netlist, pin, level, values, first)
+        text, measures, optional, captures, references, fine = width_deck(spec, corner, netlist, pin, level, values,
+                                                                          stepping, first)
         name = label(spec, corner, f"{node(pin)}_{level}", count[0])
         (measured,) = runner.run([(name, text, measures, optional)])
         if first:
             for case in cases:
                 own = f"relaxed_{case}"
                 relaxed[case] = relaxed_capture(measured, own, levels_of(spec, captures[own]), references[own], name)
+            check_relaxed({f"relaxed_{case}": relaxed[case] for case in cases}, references, fine, stepping, name)
         passed = {}
         for case in values:
             levels = levels_of(spec, captures[case])
@@ -777,7 +947,9 @@ def leakage(spec, corner, netlist, runner):
         return [], str(error)
 
 
-def characterise(spec, corner, netlist, runner):
+def characterise(spec, corner, netlist, runner, reference=None):
+    """reference is the result of another corner of the cell, whose constraint tables shape the
+    seeds of this one's."""
     if spec.ff is None:
         raise CharError(f"{spec.name}: no [ff] table")
     forced_state(spec)
@@ -787,14 +959,19 @@ def characterise(spec, corner, netlist, runner):
 
     states, refusal = leakage(spec, corner, netlist, runner)
     leakage_pw = mean_leakage(states)
-    with ThreadPoolExecutor(4 + len(widths_of(spec))) as pool:
-        clocked = pool.submit(clock_arcs, spec, corner, netlist, runner, leakage_pw)
-        resetting = pool.submit(async_arcs, spec, corner, netlist, runner, leakage_pw)
-        setups = pool.submit(constraint_table, spec, corner, netlist, runner, data_deck, DATA_CASES, node(data))
+    # Every later run takes its step from the edges that the clock arcs measured.
+    clock_tables, clock_capacitance, measured = clock_arcs(spec, corner, netlist, runner, leakage_pw)
+    load = spec.loads[0]
+    stepping = (fine_step(measured, load), response(measured, load), max(transition for transition, _ in measured[load]))
+    shapes = {tag: by_point(tables) for tag, tables in reference["searches"].items()} if reference else {}
+    with ThreadPoolExecutor(3 + len(widths_of(spec))) as pool:
+        resetting = pool.submit(async_arcs, spec, corner, netlist, runner, leakage_pw, measured)
+        setups = pool.submit(constraint_table, spec, corner, netlist, runner, data_deck, DATA_CASES, node(data),
+                             stepping, shapes.get(node(data)))
         recoveries = pool.submit(constraint_table, spec, corner, netlist, runner, async_constraint_deck,
-                                 ASYNC_CASES, node(async_pin))
-        widths = [pool.submit(pulse_width, spec, corner, netlist, runner, pin, level) for pin, level in widths_of(spec)]
-        clock_tables, clock_capacitance = clocked.result()
+                                 ASYNC_CASES, node(async_pin), stepping, shapes.get(node(async_pin)))
+        widths = [pool.submit(pulse_width, spec, corner, netlist, runner, pin, level, stepping)
+                  for pin, level in widths_of(spec)]
         async_tables, async_capacitance = resetting.result()
         data_tables, data_relaxed = setups.result()
         async_constraints, async_relaxed = recoveries.result()
@@ -827,4 +1004,5 @@ def characterise(spec, corner, netlist, runner):
             "leakage": states, "leakage_refused": refusal, "energy_leakage_pw": leakage_pw,
             "arcs": clock_tables + async_tables, "constraints": constraints, "widths": width_results,
             "width_slew": width_slew(spec), "constraint_load": spec.loads[0], "relaxed_delays_s": relaxed,
-            "capacitance": capacitance}
+            "capacitance": capacitance, "search_step_ns": stepping[0],
+            "searches": {node(data): data_tables, node(async_pin): async_constraints}}

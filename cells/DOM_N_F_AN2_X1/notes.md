@@ -56,7 +56,7 @@ Inputs are monotonic while CLK is high. They may rise during evaluation and may 
 
 | corner | min_pulse_width_low | setup of a falling A or B |
 |---|---|---|
-| typ_1p20V_25C | 0.498 ns | -0.024 ns |
+| typ_1p20V_25C | 0.498 ns | -0.025 ns |
 | slow_1p08V_125C | 0.796 ns | -0.036 ns |
 | fast_1p32V_m40C | 0.348 ns | 0.082 ns |
 
