@@ -67,8 +67,8 @@ First review
    * - 9
      - 7 by 7 constraint tables at 1 ps needed about 56,000 runs, 260 CPU minutes against a 60-minute CI.
      - high
-     - 3 by 3 constraint tables searched to 2 ps from seeded brackets, and a budget of 8,000 runs held by a test.
-     - ``jedom/char/plan.py`` and ``tests/test_plan.py``. A seeded search runs its seed and steps out from it, and the first row and column of a table get brackets as wide as the slew step. The plan counts 7,902 runs for the whole library at three corners, every seeded bracket holding its answer. ``make`` took 749 runs for STA_X_X_DFR_X1 against its planned 675, because points inside its tables miss their narrow brackets at 1.5 ns data slew. At that overrun the four flip-flops bring the library to about 8,290 runs. One transient run of the extracted inverter cost 0.27 to 0.31 CPU seconds in ``build/char/cost.json`` of two ``.ci/run`` runs on a clean clone under ``taskset -c 0,1``, and the plan takes the higher. One run of the extracted flip-flop cost 5.73 CPU seconds in the same file of one such run, 4,289 CPU seconds over its 749 runs. With the routed block and the domino configuration added, the whole ``.ci/run`` on a clean clone under ``taskset -c 0,1`` took 3,220 s, and its flip-flop runs cost 4.61 CPU seconds each, 3,450 CPU seconds over the same 749. STA_X_X_BU1_X4 and STA_X_X_TIE_X1 took 150 and 3 runs in ``make``, as the plan counts them.
+     - 3 by 3 constraint tables searched to 1 ps from seeded brackets, and a budget of 8,000 runs held by a test.
+     - ``jedom/char/plan.py`` and ``tests/test_plan.py``. A seeded search runs its seed and steps out from it. At the first corner the first row and column of a table get brackets as wide as the slew step. At the others their seeds take the first corner's steps and the plan counts narrow brackets. The plan counts 7,896 runs for the whole library at three corners, every seeded bracket holding its answer. ``make`` took 769 runs for STA_X_X_DFR_X1 against its planned 666, because points at 1.5 ns slew miss their narrow brackets. At that overrun the four flip-flops bring the library to about 8,440 runs. In ``build/char/cost.json`` of ``.ci/run`` on a clean clone of 20b441f under ``taskset -c 0,1``, one run of the extracted inverter cost 0.27 CPU seconds and one of the extracted flip-flop 2.94, 2,265 CPU seconds over its 769 runs, and the whole run took 2,194 s. STA_X_X_BU1_X4 and STA_X_X_TIE_X1 took 150 and 3 runs in ``make``, as the plan counts them.
      - open: the measured count runs over the plan, and the locked pending list has no row for a budget
    * - 10
      - The leakage ratio was 0/0 for cells without devices.
@@ -98,7 +98,7 @@ The second review read the plan and the specification and simulated nothing. Eac
      - not built yet
    * - 12
      - A setup or hold search that passes on the final value alone settles beside the metastable point, where CLK to Q is well beyond its table.
-     - A search point passes only if Q and QN end at their levels and each crosses within 10% of its delay with relaxed data, at the same slews and load. ``jedom/char/sequential.py`` applies this to setup, hold, recovery and removal of STA_X_X_DFR_X1, and ``tests/test_sequential.py`` holds the criterion (11% over fails, 9% passes), a bracket that misses, a garbled measurement, and the setup and hold of a rising D at the first table point against sweep decks that print CLK to Q at every step (52 and 30 ps in ``make``, swept 52 and 29 ps). On the same setup sweep a bare final-value window passes down to 0 ps, where CLK to Q is 589 ps against 163 ps relaxed. In ``signoff run signoff/jedom.toml`` the cell works at every sampled constraint and is disturbed 30% short of it, at all three corners.
+     - A search point passes only if Q and QN end at their levels and each crosses within 10% of its delay with relaxed data, at the same slews and load. ``jedom/char/sequential.py`` applies this to setup, hold, recovery and removal of STA_X_X_DFR_X1, and ``tests/test_sequential.py`` holds the criterion (11% over fails, 9% passes), a bracket that misses, a garbled measurement, and the setup and hold of a rising D at the first table point against sweep decks that print CLK to Q at every step (51 and 29 ps in ``make``, swept 52 and 29 ps). On the same setup sweep a bare final-value window passes down to 0 ps, where CLK to Q is 589 ps against 163 ps relaxed. In ``signoff run signoff/jedom.toml`` the cell works at every sampled constraint and is disturbed 30% short of it, at all three corners.
      - none
      - covered
    * - 13
@@ -113,7 +113,7 @@ The second review read the plan and the specification and simulated nothing. Eac
      - covered
    * - 15
      - Liberty gives domino cells no minimum precharge time, so a short clock-low phase leaves the dynamic node partly charged and STA reports nothing.
-     - ``min_pulse_width_low`` on CLK at every corner, searched to 2 ps by ``jedom/char/domino.py`` (0.498, 0.796 and 0.348 ns at the typical, slow and fast corners in ``make``). signoff notes the width as not simulated, so ``tests/test_domino.py`` runs a second deck at the typical corner: the cell works at the Liberty value and is disturbed 30% short of it. In the routed block, ``block/timing.py`` holds every domino clock pin's low phase to that value, as in finding 16.
+     - ``min_pulse_width_low`` on CLK at every corner, searched to 1 ps by ``jedom/char/domino.py`` (0.498, 0.796 and 0.348 ns at the typical, slow and fast corners in ``make``). signoff notes the width as not simulated, so ``tests/test_domino.py`` runs a second deck at the typical corner: the cell works at the Liberty value and is disturbed 30% short of it. In the routed block, ``block/timing.py`` holds every domino clock pin's low phase to that value, as in finding 16.
      - none
      - covered
 
@@ -180,6 +180,6 @@ Review of the newest fixes
      - covered
    * - 23
      - At 1.5 ns, STA_X_X_DFR_X1 transitions ran up to 3.4 ps long and a fast hold 3.9 ps optimistic.
-     - Each run steps a tenth of its measured output edges and each search resolves 1 ps. ``tests/test_resimulation.py`` re-simulates the entries.
+     - Each run's step follows its measured output edges and each search resolves 1 ps. ``tests/test_resimulation.py`` re-simulates the entries.
      - none
      - covered

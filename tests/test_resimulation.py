@@ -211,6 +211,29 @@ def hold_run(folder, holds):
     return found
 
 
+def removal_run(folder, removals):
+    """RN holds Q at 0 from the start, D is 1, and CLK rises once with the slew. In each copy RN
+    releases with the slew, its 50% point the removal after the clock's."""
+    vdd, duration = CORNER.vdd, ramp(SLEW_NS)
+    second = 1.0
+    middle = second + duration / 2
+    stop = middle + max(removals.values()) + duration + 1.0
+    copies, measures = {}, []
+    for name, removal in removals.items():
+        release = middle + removal - duration / 2
+        copies[name] = {"rn": [(0, 0), (release, 0), (release + duration, vdd)], "d": [(0, vdd)],
+                        "clk": [(0, 0), (second, 0), (second + duration, vdd)]}
+        measures += [f"{name}_q_peak max v(q_{name}) from={second:g}n to={stop:g}n",
+                     f"{name}_qn_peak min v(qn_{name}) from={second:g}n to={stop:g}n"]
+    text = deck(f"{CELL} removal of RN, {SLEW_NS} ns on RN and CLK, {CORNER.name}", copies, stop, measures)
+    return simulate(folder, "removal", text, [m.split()[0] for m in measures])
+
+
+def held(peaks, name, vdd):
+    """Q stays within the rail band of 0 and QN of VDD."""
+    return peaks[f"{name}_q_peak"] <= RAIL_BAND * vdd and peaks[f"{name}_qn_peak"] >= (1 - RAIL_BAND) * vdd
+
+
 # THE CHECK ITSELF
 
 def test_tolerance_is_five_percent_or_two_picoseconds():
@@ -247,6 +270,12 @@ def test_capture_criterion_just_past_each_band():
     assert not captures({"q_delay": 89.9e-12, "q_end": 0.0}, relaxed, vdd, {"q": 0})
     assert not captures({"q_delay": 100e-12, "q_end": 0.11}, relaxed, vdd, {"q": 0})
     assert not captures({"q_delay": None, "q_end": 0.0}, relaxed, vdd, {"q": 0})
+
+
+def test_held_reset_just_past_each_band():
+    assert held({"c_q_peak": 0.119, "c_qn_peak": 1.081}, "c", 1.2)
+    assert not held({"c_q_peak": 0.121, "c_qn_peak": 1.2}, "c", 1.2)
+    assert not held({"c_q_peak": 0.0, "c_qn_peak": 1.079}, "c", 1.2)
 
 
 def test_garbled_measurement_fails():
@@ -309,3 +338,23 @@ def test_rising_d_hold_is_missed_one_tolerance_below_the_table(hold):
     table, margin, found = hold
     assert not captures(found["below"], found["relaxed"], CORNER.vdd, {"q": 0, "qn": 1}), \
         f"the cell works at {(table - margin) * 1e3:.2f} ps, the table's {table * 1e3:.2f} ps less its tolerance"
+
+
+@pytest.fixture(scope="module")
+def removal(cell, tmp_path_factory):
+    table = entry(timing(cell, "RN", "CLK", "removal_rising"), "rise_constraint", SLEW_NS, SLEW_NS)
+    margin = tolerance(table)
+    return table, margin, removal_run(tmp_path_factory.mktemp("removal"),
+                                      {"above": table + margin, "below": table - margin})
+
+
+def test_removal_holds_the_reset_one_tolerance_above_the_table(removal):
+    table, margin, peaks = removal
+    assert held(peaks, "above", CORNER.vdd), \
+        f"the reset is lost at {(table + margin) * 1e3:.2f} ps, the table's {table * 1e3:.2f} ps plus its tolerance"
+
+
+def test_removal_loses_the_reset_one_tolerance_below_the_table(removal):
+    table, margin, peaks = removal
+    assert not held(peaks, "below", CORNER.vdd), \
+        f"the reset holds at {(table - margin) * 1e3:.2f} ps, the table's {table * 1e3:.2f} ps less its tolerance"

@@ -1,6 +1,7 @@
 import json
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -515,6 +516,24 @@ def test_deck_at_the_coarse_step_has_no_step_source():
     assert "Vstep" not in deck.text(1.0, 0.02, [(0.1, 0.2)])
     fine = deck.text(1.0, 0.002, [(0.1, 0.2)])
     assert "Vstep" in fine and re.search(r"^\.tran 0\.002n 1\.01n 0 0\.02n$", fine, re.M)
+
+
+def test_ngspice_steps_finely_inside_a_window_and_coarsely_outside(tmp_path):
+    lines = sequential.step_source([(1.0, 1.5)], 0.002)
+    deck = "\n".join(["* step windows", "V1 a 0 PWL(0 0 0.5n 0 0.6n 1)", "R1 a b 1k", "C1 b 0 10f", *lines,
+                      ".tran 0.002n 2n 0 0.02n", ".control", "run", f"wrdata {tmp_path / 'time.txt'} time", ".endc",
+                      ".end", ""])
+    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, check=True, capture_output=True,
+                   env=dict(os.environ, OMP_NUM_THREADS="1"))
+    times = [float(row.split()[0]) * 1e9 for row in (tmp_path / "time.txt").read_text().splitlines() if row.strip()]
+    steps = [(begin, end - begin) for begin, end in zip(times, times[1:])]
+    inside = [length for begin, length in steps if 1.0 <= begin < 1.5]
+    outside = [length for begin, length in steps if 1.6 <= begin < 2.0]
+    assert max(inside) <= 1.3 * 0.002
+    assert sum(inside) / len(inside) == pytest.approx(0.57 * 0.002, rel=0.05)
+    assert max(outside) == pytest.approx(0.02)
 
 
 def test_edge_inside_a_window_passes_and_one_past_either_end_fails():

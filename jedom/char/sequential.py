@@ -163,8 +163,9 @@ def waveform(points, vdd):
 # With the kit's OSDI models ngspice takes its largest step wherever it may, however sharp
 # an edge. A run is therefore given the coarse step and a source of its own whose corners lie
 # 2.5 fine steps apart across each window where an output may move. ngspice lands on every
-# corner and restarts at a tenth of the gap, doubling from there, so no step inside a window
-# is longer than the fine one. Outside the windows every input is at rest.
+# corner, restarts at a few hundredths of the gap and doubles from there, so inside a window
+# its steps average 0.57 fine steps and the longest is 1.3. Outside the windows every input
+# is at rest.
 
 WINDOW_GAP_STEPS = 2.5
 WINDOW_LEAD_NS = 0.1

@@ -69,8 +69,8 @@ The figures come from `block/flow.tcl`, `block/final_netlist.tcl` and `block/sta
 | worst slack, ns | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
 | setup | 0.906 | 0.710 | 1.019 |
-| hold | 0.140 | 0.037 | 0.097 |
-| recovery and removal | 0.699 | 0.815 | 0.613 |
+| hold | 0.140 | 0.038 | 0.097 |
+| recovery and removal | 0.700 | 0.816 | 0.614 |
 | flop pulse width | 1.079 | 0.970 | 1.139 |
 | domino precharge width | 0.731 | 0.415 | 0.885 |
 | domino input rule | 0.096 | 0.157 | 0.059 |

@@ -62,17 +62,17 @@ D reaches only the diffusion of TG1 and no gate, so its LEF pin carries an `ANTE
 |---|---|---|
 | area | 59.88 um2 | 52.62 um2 |
 | CLK to Q rise, fall | 248.9, 220.1 ps | 214.7, 211.6 ps |
-| CLK to QN rise, fall | 305.4, 334.0 ps | 197.8, 199.5 ps |
-| setup of a rising, falling D | 52, 50 ps | 176, 152 ps |
-| hold of a rising, falling D | 30, 30 ps | -14, -28 ps |
-| recovery, removal of the reset | 20, 44 ps | 180, -114 ps |
-| CLK high, CLK low, reset low width | 146, 132, 136 ps | 100, 168, 112 ps |
-| capacitance of D, CLK, reset | 7.52, 3.25, 6.65 fF | 2.05, 3.32, 6.29 fF |
+| CLK to QN rise, fall | 305.4, 334.0 ps | 197.8, 199.4 ps |
+| setup of a rising, falling D | 51, 50 ps | 175, 152 ps |
+| hold of a rising, falling D | 29, 30 ps | -14, -29 ps |
+| recovery, removal of the reset | 18, 43 ps | 179, -115 ps |
+| CLK high, CLK low, reset low width | 146, 132, 135 ps | 100, 167, 112 ps |
+| capacitance of D, CLK, reset | 7.52, 3.25, 6.65 fF | 2.05, 3.32, 6.30 fF |
 | worst standby leakage | 449.4 pW | 592.3 pW |
 
 Our worst state is CLK high with D = 0 and Q = 1. The kit's is CLK low with D = 0 and Q = 1. The `leakage` bench of `signoff run signoff/jedom.toml` takes both cells through every state at both clock levels and reads `leakage.STA_X_X_DFR_X1_ratio` = 0.759.
 
-The sum of setup and hold, the window in which D must be still, is 82 ps for our cell against 162 ps for the kit's. We pay for it in three places.
+The sum of setup and hold, the window in which D must be still, is 80 ps for our cell against 161 ps for the kit's. We pay for it in three places.
 
 - D drives TG1 directly, so its capacitance is 3.7 times the kit's. We have not tried an input inverter, which would cost about three sites.
 - QN comes two stages after s1, through s2 and its driver, and is 1.5 to 1.7 times slower than the kit's Q_N.
@@ -84,19 +84,20 @@ The sum of setup and hold, the window in which D must be still, is 82 ps for our
 
 | corner | setup rise, fall | hold rise, fall | recovery | removal | CLK high, low | RN low |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 52, 50 ps | 30, 30 ps | 20 ps | 44 ps | 146, 132 ps | 136 ps |
-| slow_1p08V_125C | 90, 84 ps | 50, 54 ps | 36 ps | 76 ps | 240, 214 ps | 216 ps |
-| fast_1p32V_m40C | 32, 30 ps | 20, 18 ps | 12 ps | 26 ps | 92, 84 ps | 86 ps |
+| typ_1p20V_25C | 51, 50 ps | 29, 30 ps | 18 ps | 43 ps | 146, 132 ps | 135 ps |
+| slow_1p08V_125C | 89, 83 ps | 49, 53 ps | 35 ps | 75 ps | 240, 213 ps | 216 ps |
+| fast_1p32V_m40C | 31, 30 ps | 20, 18 ps | 12 ps | 26 ps | 92, 83 ps | 86 ps |
 
-A search point passes when Q and QN reach their levels within 10% of VDD and each crosses within 10% of its delay with relaxed data at the same slews and load. Every search runs to 2 ps.
+A search point passes when Q and QN reach their levels within 10% of VDD and each crosses within 10% of its delay with relaxed data at the same slews and load. Every search runs to 1 ps.
 
+- **Time step.** Q and QN regenerate their edges, so at a 1.5 ns clock slew they switch in 17 to 26 ps at the fast corner, as sharply as at 10 ps. A step taken from the input ramp misread those edges by up to 3.4 ps and moved the constraints by several picoseconds. The clock arcs therefore run a slew row at a time, each row stepping a tenth of the sharpest edge that the row before measured at its load. Every later run of the cell steps a tenth of the sharpest edge that the clock arcs measured at its load, 2.6, 4.2 and 1.7 ps at 0.5 fF at the typical, slow and fast corners. It steps that finely only over the input edges that can move an output, where ngspice's longest step is 1.3 times that, and at 20 ps where every input rests.
 - **Setup and hold.** One deck holds a relaxed copy for each data level and one copy for each case, so setup and hold of both data edges share each run. Recovery and removal of RN share runs in the same way. Removal passes when the outputs stay within 10% of their reset levels.
 - **Slow data edges.** At 1.5 ns data slew the setup grows to 0.63 ns and the hold to 0.66 ns at the typical corner. A slow edge starts to move the master node long before its 50% point, so its whole ramp has to clear the clock edge.
-- **Bare window.** `tests/test_sequential.py` sweeps the setup of a rising D in a separate deck that prints CLK to Q at every step. The delay criterion gives 52 ps, as `make` does. A criterion that only asks for Q at its final level passes down to 0 ps, where CLK to Q is 589 ps against 163 ps relaxed.
-- **Second simulations.** The same tests sweep the hold of a rising D (29 ps against 30 ps from `make`) and run separate decks at each Liberty width and 30% short of it. `signoff run signoff/jedom.toml` checks that the cell works at every sampled setup, hold, recovery and removal and is disturbed 30% short of each, at all three corners.
+- **Bare window.** `tests/test_sequential.py` sweeps the setup of a rising D in a separate deck that prints CLK to Q at every step. The delay criterion gives 52 ps against 51 ps from `make`. A criterion that only asks for Q at its final level passes down to 0 ps, where CLK to Q is 589 ps against 163 ps relaxed.
+- **Second simulations.** The same tests sweep the hold of a rising D (29 ps, as `make` gives) and run separate decks at each Liberty width and 30% short of it. `tests/test_resimulation.py` runs the extracted cell at the fast corner with a uniform 0.5 ps step and holds the Liberty to 5% or 2 ps at 1.5 ns and 0.5 fF, for CLK to Q and QN and RN to QN, and for the hold of a rising D and the removal of RN with 1.5 ns on both pins, which the cell must meet one tolerance above the entry and miss one below. `signoff run signoff/jedom.toml` checks that the cell works at every sampled setup, hold, recovery and removal and is disturbed 30% short of each, at all three corners.
 
 ## Run count
 
-`make` took 749 transient runs for this cell at three corners, against 675 that `jedom/char/plan.py` counts for it. The first row and column of each table landed within their seeded brackets at the typical and fast corners, and the first step along each row missed by two runs at the slow corner. Most points inside the tables missed their narrow brackets, by most at 1.5 ns data slew, where the constraint bends away from the sum of its neighbours' steps. Such a point took two to eight runs more than planned.
+`make` took 769 transient runs for this cell at three corners, against 666 that `jedom/char/plan.py` counts for it. The typical corner's first row and column took 9 to 12 runs, within their seeded brackets. At the slow and fast corners their seeds take the typical corner's steps, and they took 6 to 12 runs against the 6 planned, most at 1.5 ns. Points inside the tables took 6 to 14 runs against the 6 planned, the most at 1.5 ns data slew, where the constraint bends away from the sum of its neighbours' steps.
 
-In `.ci/run` on a clean clone under `taskset -c 0,1` the same 749 runs took 4,289 CPU s, 5.73 s a run, which `jedom/char/plan.py` keeps beside its count.
+In `.ci/run` on a clean clone under `taskset -c 0,1` the same 769 runs took 2,264.55 CPU s, 2.94 s a run, which `jedom/char/plan.py` keeps beside its count.
