@@ -262,8 +262,6 @@ def settle(spec, duration, load):
     return 2 * duration + SETTLE_NS + spec.settle_ns_per_pf * load
 
 
-
-
 def levels_of(spec, state):
     """Each output's level for a stored state of the first state variable."""
     return {pin: state if spec.functions[pin] == spec.ff.state[0] else 1 - state for pin in spec.outputs}
