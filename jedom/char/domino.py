@@ -157,8 +157,8 @@ def bisect(passes, low, high, resolution=RESOLUTION_NS, what="search"):
 def output_step(spec, arcs, load):
     """A tenth of the sharpest output edge that the arc tables measured at a load."""
     j = spec.loads.index(load)
-    edges = [table[i][j] for arc in arcs for kind in ("rise_transition", "fall_transition") if kind in arc
-             for table in [arc[kind]] for i in range(len(table))]
+    edges = [row[j] for arc in arcs for kind in ("rise_transition", "fall_transition") if kind in arc
+             for row in arc[kind]]
     if not edges:
         raise CharError(f"{spec.name}: no output edge measured at {load} pF")
     return edge_step(edges)
