@@ -30,6 +30,18 @@ LOW, MIDDLE, HIGH = 0.2, 0.5, 0.8
 RAIL_BAND = 0.1
 DELAY_BAND = 0.1
 
+# Removal at the slow corner, where the slave resolves late near the boundary
+SLOW = next(corner for corner in corners() if corner.name == "slow_1p08V_125C")
+SLOW_LIBERTY = ROOT / "lib" / f"jedom_{SLOW.name}.lib"
+SHARP_SLEW_NS = 0.01
+SLOW_STEP_NS = 0.001
+WATCH_NS = 6.0
+SETTLE_NS = 0.5
+SETTLE_BAND = 0.01
+DATA_AHEAD_NS = 0.5
+RESET_AHEAD_NS = 1.0
+HISTORIES = ("data", "reset")
+
 
 def ramp(slew):
     return slew / (HIGH - LOW)
@@ -105,13 +117,13 @@ def sources(name, waves):
     return [f"V{pin}_{name} {pin}_{name} 0 {pwl(points)}" for pin, points in waves.items()]
 
 
-def deck(title, copies, stop, measures):
-    vdd = CORNER.vdd
-    lines = [header(title, CORNER, EXTRACTED), f"Vvdd vdd 0 {vdd:g}", "Vvss vss 0 0"]
+def deck(title, copies, stop, measures, corner=CORNER, step=STEP_NS):
+    vdd = corner.vdd
+    lines = [header(title, corner, EXTRACTED), f"Vvdd vdd 0 {vdd:g}", "Vvss vss 0 0"]
     for name, waves in copies.items():
         lines += sources(name, waves) + instance(name, LOAD_PF)
     # The run goes a little past stop, where the last levels are read.
-    lines.append(f".tran {STEP_NS:g}n {stop + TAIL_NS:g}n 0 {STEP_NS:g}n")
+    lines.append(f".tran {step:g}n {stop + TAIL_NS:g}n 0 {step:g}n")
     return "\n".join(lines + [f".meas tran {text}" for text in measures] + [".end", ""])
 
 
@@ -234,6 +246,49 @@ def held(peaks, name, vdd):
     return peaks[f"{name}_q_peak"] <= RAIL_BAND * vdd and peaks[f"{name}_qn_peak"] >= (1 - RAIL_BAND) * vdd
 
 
+def settled(levels, name, vdd):
+    """Q and QN each move less than the settle band over the last stretch of the watch."""
+    for pin in ("q", "qn"):
+        before, end = levels.get(f"{name}_{pin}_before"), levels.get(f"{name}_{pin}_end")
+        if before is None or end is None:
+            raise CharError(f"{name}: no level of {pin} at the end of the watch")
+        if abs(end - before) > SETTLE_BAND * vdd:
+            return False
+    return True
+
+
+def slow_removal_run(folder, removals):
+    """RN holds Q at 0 and CLK rises once with the slew, RN releasing the removal after the
+    clock's 50% point. Before the edge, D rises in one history, and in the other D = 1 is
+    captured first and RN then asserted again. Q and QN are watched until they settle."""
+    vdd, duration = SLOW.vdd, ramp(SHARP_SLEW_NS)
+    capture, capture_end, second = 0.3, 0.6, 2.0
+    middle = second + duration / 2
+    stop = middle + WATCH_NS
+    clock = [(0, 0), (second, 0), (second + duration, vdd)]
+    captured_clock = [(0, 0), (capture, 0), (capture + SHARP_NS, vdd), (capture_end, vdd),
+                      (capture_end + SHARP_NS, 0)] + clock[1:]
+    rise, asserted = middle - DATA_AHEAD_NS - duration / 2, middle - RESET_AHEAD_NS - duration / 2
+    copies, measures = {}, []
+    for (history, case), removal in removals.items():
+        name = f"{history}_{case}"
+        release = [(middle + removal - duration / 2, 0), (middle + removal + duration / 2, vdd)]
+        if history == "data":
+            waves = {"rn": [(0, 0)] + release, "d": [(0, 0), (rise, 0), (rise + duration, vdd)], "clk": clock}
+        else:
+            waves = {"rn": reset(vdd) + [(asserted, vdd), (asserted + duration, 0)] + release,
+                     "d": [(0, vdd)], "clk": captured_clock}
+        copies[name] = waves
+        measures += [f"{name}_q_peak max v(q_{name}) from={second:g}n to={stop:g}n",
+                     f"{name}_qn_peak min v(qn_{name}) from={second:g}n to={stop:g}n"]
+        for pin in ("q", "qn"):
+            measures += [f"{name}_{pin}_before find v({pin}_{name}) at={stop - SETTLE_NS:g}n",
+                         f"{name}_{pin}_end find v({pin}_{name}) at={stop:g}n"]
+    text = deck(f"{CELL} removal of RN after a history, {SHARP_SLEW_NS} ns on RN and CLK, {SLOW.name}",
+                copies, stop, measures, SLOW, SLOW_STEP_NS)
+    return simulate(folder, "slow_removal", text, [m.split()[0] for m in measures])
+
+
 # THE CHECK ITSELF
 
 def test_tolerance_is_five_percent_or_two_picoseconds():
@@ -276,6 +331,16 @@ def test_held_reset_just_past_each_band():
     assert held({"c_q_peak": 0.119, "c_qn_peak": 1.081}, "c", 1.2)
     assert not held({"c_q_peak": 0.121, "c_qn_peak": 1.2}, "c", 1.2)
     assert not held({"c_q_peak": 0.0, "c_qn_peak": 1.079}, "c", 1.2)
+
+
+def test_settled_just_past_the_band_and_a_missing_level_fails():
+    vdd = 1.0
+    assert settled({"c_q_before": 0.0, "c_q_end": 0.0099, "c_qn_before": 1.0, "c_qn_end": 0.9901}, "c", vdd)
+    assert not settled({"c_q_before": 0.0, "c_q_end": 0.0101, "c_qn_before": 1.0, "c_qn_end": 1.0}, "c", vdd)
+    assert not settled({"c_q_before": 0.0101, "c_q_end": 0.0, "c_qn_before": 1.0, "c_qn_end": 1.0}, "c", vdd)
+    assert not settled({"c_q_before": 0.0, "c_q_end": 0.0, "c_qn_before": 0.9899, "c_qn_end": 1.0}, "c", vdd)
+    with pytest.raises(CharError, match="no level of qn"):
+        settled({"c_q_before": 0.0, "c_q_end": 0.0, "c_qn_before": 1.0}, "c", vdd)
 
 
 def test_garbled_measurement_fails():
@@ -357,4 +422,34 @@ def test_removal_holds_the_reset_one_tolerance_above_the_table(removal):
 def test_removal_loses_the_reset_one_tolerance_below_the_table(removal):
     table, margin, peaks = removal
     assert not held(peaks, "below", CORNER.vdd), \
+        f"the reset holds at {(table - margin) * 1e3:.2f} ps, the table's {table * 1e3:.2f} ps less its tolerance"
+
+
+@pytest.fixture(scope="module")
+def slow_removal(tmp_path_factory):
+    cell = liberty.find_cell(liberty.read(SLOW_LIBERTY), CELL)
+    table = entry(timing(cell, "RN", "CLK", "removal_rising"), "rise_constraint", SHARP_SLEW_NS, SHARP_SLEW_NS)
+    margin = tolerance(table)
+    if not EXTRACTED.is_file():
+        raise CharError(f"{EXTRACTED} is missing; make builds it")
+    cases = {(history, case): table + sign * margin
+             for history in HISTORIES for case, sign in (("above", 1), ("below", -1))}
+    return table, margin, slow_removal_run(tmp_path_factory.mktemp("slow_removal"), cases)
+
+
+@pytest.mark.parametrize("history", HISTORIES)
+def test_slow_removal_after_a_history_holds_the_reset_one_tolerance_above_the_table(slow_removal, history):
+    table, margin, levels = slow_removal
+    name = f"{history}_above"
+    assert settled(levels, name, SLOW.vdd), f"{name}: Q or QN still moves {WATCH_NS} ns after the clock edge"
+    assert held(levels, name, SLOW.vdd), \
+        f"the reset is lost at {(table + margin) * 1e3:.2f} ps, the table's {table * 1e3:.2f} ps plus its tolerance"
+
+
+@pytest.mark.parametrize("history", HISTORIES)
+def test_slow_removal_after_a_history_loses_the_reset_one_tolerance_below_the_table(slow_removal, history):
+    table, margin, levels = slow_removal
+    name = f"{history}_below"
+    assert settled(levels, name, SLOW.vdd), f"{name}: Q or QN still moves {WATCH_NS} ns after the clock edge"
+    assert not held(levels, name, SLOW.vdd), \
         f"the reset holds at {(table - margin) * 1e3:.2f} ps, the table's {table * 1e3:.2f} ps less its tolerance"
