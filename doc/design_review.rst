@@ -98,7 +98,7 @@ The second review read the plan and the specification and simulated nothing. Eac
      - not built yet
    * - 12
      - A setup or hold search that passes on the final value alone settles beside the metastable point, where CLK to Q is well beyond its table.
-     - A search point passes only if Q and QN end at their levels and each crosses within 10% of its delay with relaxed data, at the same slews and load. ``jedom/char/sequential.py`` applies this to setup, hold, recovery and removal of STA_X_X_DFR_X1, and ``tests/test_sequential.py`` holds the criterion (11% over fails, 9% passes), a bracket that misses, a garbled measurement, and the setup and hold of a rising D at the first table point against sweep decks that print CLK to Q at every step (51 and 29 ps in ``make``, swept 52 and 29 ps). On the same setup sweep a bare final-value window passes down to 0 ps, where CLK to Q is 589 ps against 163 ps relaxed. In ``signoff run signoff/jedom.toml`` the cell works at every sampled constraint and is disturbed 30% short of it, at all three corners.
+     - A search point passes only if Q and QN end at their levels and each crosses within 10% of its delay with relaxed data, at the same slews and load. ``jedom/char/sequential.py`` applies this to setup, hold and recovery of STA_X_X_DFR_X1, and ``tests/test_sequential.py`` holds the criterion (11% over fails, 9% passes), a bracket that misses, a garbled measurement, and the setup and hold of a rising D at the first table point against sweep decks that print CLK to Q at every step (51 and 29 ps in ``make``, swept 52 and 29 ps). On the same setup sweep a bare final-value window passes down to 0 ps, where CLK to Q is 589 ps against 163 ps relaxed. In ``signoff run signoff/jedom.toml`` the cell works at every sampled constraint and is disturbed 30% short of it, at all three corners.
      - none
      - covered
    * - 13
@@ -181,5 +181,10 @@ Review of the newest fixes
    * - 23
      - At 1.5 ns, STA_X_X_DFR_X1 transitions ran up to 3.4 ps long and a fast hold 3.9 ps optimistic.
      - Each run's step follows its measured output edges and each search resolves 1 ps. ``tests/test_resimulation.py`` re-simulates the entries.
+     - none
+     - covered
+   * - 24
+     - STA_X_X_DFR_X1's slow removal entry lost the reset, because the slave resolved after the run ended.
+     - Removal copies carry recent histories and are watched until Q and QN settle. ``tests/test_resimulation.py`` re-simulates the point.
      - none
      - covered

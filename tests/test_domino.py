@@ -1,5 +1,6 @@
 import json
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -52,13 +53,33 @@ def test_nodes_just_inside_the_band_pass(level):
 
 # SETUP CRITERION
 
-@pytest.mark.parametrize("stale, dynamic, passes", [
-    (0.1 * VDD - 1e-4, 0.9 * VDD + 1e-4, True),
-    (0.1 * VDD + 1e-4, 0.9 * VDD + 1e-4, False),
-    (0.1 * VDD - 1e-4, 0.9 * VDD - 1e-4, False),
+def setup_values(**changed):
+    values = {"stale": 0.1 * VDD - 1e-4, "dynamic": 0.9 * VDD + 1e-4, "stale_end": 0.01 * VDD - 1e-4,
+              "dynamic_end": 0.99 * VDD + 1e-4}
+    return {**values, **changed}
+
+
+def test_setup_just_inside_every_band_passes():
+    assert domino.setup_passes(setup_values(), VDD)
+
+
+@pytest.mark.parametrize("changed", [
+    {"stale": 0.1 * VDD + 1e-4},
+    {"dynamic": 0.9 * VDD - 1e-4},
+    {"stale_end": 0.01 * VDD + 1e-4},
+    {"dynamic_end": 0.99 * VDD - 1e-4},
 ])
-def test_setup_criterion(stale, dynamic, passes):
-    assert domino.setup_passes({"stale": stale, "dynamic": dynamic}, VDD) == passes
+def test_setup_just_past_a_band_fails(changed):
+    assert not domino.setup_passes(setup_values(**changed), VDD)
+
+
+def test_setup_run_lasts_until_a_slow_data_edge_has_ended():
+    spec = cells.load(CELL)
+    text, measures = domino.setup_deck(spec, TYPICAL, Path("x.spice"), -0.05, 1.5, 0.002)
+    drop = re.search(r"^Va \S+ 0 PWL\(0n \S+ (\S+)n", text, re.M)
+    stop = float(re.search(r"^\.tran \S+ (\S+)n", text, re.M).group(1)) - domino.TAIL_NS
+    assert stop == pytest.approx(float(drop.group(1)) + 1.5 / 0.6 + domino.EVALUATION_NS, abs=1e-4)
+    assert {"stale_end", "dynamic_end"} <= set(measures)
 
 
 # MEASURES

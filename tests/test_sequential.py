@@ -157,13 +157,29 @@ def test_a_late_output_at_the_right_level_fails():
     assert not sequential.capture_passes(capture(q_delay=300e-12, qn_delay=380e-12), RELAXED, VDD, LEVELS)
 
 
-@pytest.mark.parametrize("q_peak, qn_peak, passes", [
-    (0.1 * VDD - 1e-4, 0.9 * VDD + 1e-4, True),
-    (0.1 * VDD + 1e-4, 0.9 * VDD + 1e-4, False),
-    (0.1 * VDD - 1e-4, 0.9 * VDD - 1e-4, False),
+def steady(**changed):
+    values = {"q_peak": 0.1 * VDD - 1e-4, "qn_peak": 0.9 * VDD + 1e-4, "q_end": 0.01 * VDD - 1e-4,
+              "qn_end": 0.99 * VDD + 1e-4}
+    return {**values, **changed}
+
+
+def test_steady_outputs_just_inside_both_bands_pass():
+    assert sequential.steady_passes(steady(), VDD, {"q": 0, "qn": 1})
+
+
+@pytest.mark.parametrize("changed", [
+    {"q_peak": 0.1 * VDD + 1e-4},
+    {"qn_peak": 0.9 * VDD - 1e-4},
+    {"q_end": 0.01 * VDD + 1e-4},
+    {"qn_end": 0.99 * VDD - 1e-4},
 ])
-def test_steady_outputs_of_a_removal(q_peak, qn_peak, passes):
-    assert sequential.steady_passes({"q_peak": q_peak, "qn_peak": qn_peak}, VDD, {"q": 0, "qn": 1}) == passes
+def test_steady_output_just_past_a_band_fails(changed):
+    assert not sequential.steady_passes(steady(**changed), VDD, {"q": 0, "qn": 1})
+
+
+def test_steady_output_that_has_not_settled_back_fails():
+    # A flop that flips late is still on its way up at the end of the watch.
+    assert not sequential.steady_passes(steady(q_peak=0.08 * VDD, q_end=0.08 * VDD), VDD, {"q": 0, "qn": 1})
 
 
 # WORST CASE
@@ -222,6 +238,82 @@ def test_relaxed_capture_that_never_moved_stops(flop):
     values["relaxed1_qn_at"] = None
     with pytest.raises(CharError, match="relaxed capture never moved QN"):
         sequential.relaxed_captures(flop, values, CAPTURES, 2.5, "search")
+
+
+# REMOVAL COPIES
+
+REMOVAL_SLEWS = {"sharp": (0.01, 0.01, 0.08), "slow pin": (1.5, 0.01, -0.17), "slow clock": (0.01, 1.5, 0.32)}
+STEPPING = (0.004, 1.12, 0.05)
+
+# Times in a deck are printed to six figures
+PRINTED = 1e-4
+
+
+def removal_deck(pin_slew, clock_slew, removal, cases=("recovery", "removal")):
+    spec = cells.load(CELL)
+    values = {case: {"recovery": 0.035, "removal": removal}[case] for case in cases}
+    return sequential.async_constraint_deck(spec, TYPICAL, Path("x.spice"), pin_slew, clock_slew, 0.0005,
+                                            values, STEPPING)
+
+
+def ramp_of(slew):
+    return slew / 0.6
+
+
+def source(text, name):
+    """PWL points of a source as (ns, V)."""
+    line = re.search(rf"^{name} \S+ 0 PWL\((.*)\)$", text, re.M).group(1).split()
+    return [(float(line[k][:-1]), float(line[k + 1])) for k in range(0, len(line), 2)]
+
+
+@pytest.mark.parametrize("pin_slew, clock_slew, removal", REMOVAL_SLEWS.values(), ids=REMOVAL_SLEWS)
+def test_removal_copies_carry_their_histories(pin_slew, clock_slew, removal):
+    text, measures, _, captures, middle, fine = removal_deck(pin_slew, clock_slew, removal)
+    assert {name: level for name, level in captures.items() if name.startswith("removal")} == \
+        {"removal_rest": 0, "removal_data": 0, "removal_assert": 0}
+    assert re.search(rf"^Vd_removal_rest \S+ 0 {VDD:g}$", text, re.M)
+    (moved,) = crossings([(time, volts / VDD) for time, volts in source(text, "Vd_removal_data")], 0.5)
+    assert moved == pytest.approx(middle - sequential.DATA_AHEAD_NS, abs=PRINTED)
+    reset = source(text, "Vrn_removal_assert")
+    assert all(later[0] > earlier[0] for earlier, later in zip(reset, reset[1:])), reset
+    start_up, asserted, released = crossings([(time, volts / VDD) for time, volts in reset], 0.5)
+    assert released == pytest.approx(middle + removal, abs=PRINTED)
+    second = middle - ramp_of(clock_slew) / 2
+    assert asserted == pytest.approx(min(second, released - ramp_of(pin_slew) / 2) - sequential.ASSERT_AHEAD_NS,
+                                     abs=PRINTED)
+    captured, _, edge = crossings([(time, volts / VDD) for time, volts in source(text, "Vclk_removal_assert")], 0.5)
+    assert start_up < captured < asserted and edge == pytest.approx(middle, abs=PRINTED)
+    for copy in sequential.REMOVAL_COPIES:
+        assert {f"{copy}_{pin}_{kind}" for pin in ("q", "qn") for kind in ("peak", "end")} <= set(measures)
+    for moved in (middle - sequential.DATA_AHEAD_NS, asserted, released):
+        assert sequential.inside(fine, moved, moved)
+
+
+def test_removal_is_watched_eight_responses_after_its_last_edge():
+    text, _, _, _, middle, _ = removal_deck(0.01, 0.01, 0.08)
+    stop = float(re.search(r"^\.tran \S+ (\S+)n", text, re.M).group(1)) - sequential.TAIL_NS
+    assert stop == pytest.approx(middle + 0.08 + ramp_of(0.01) + sequential.WATCH_RESPONSES * STEPPING[1],
+                                 abs=PRINTED)
+    text, _, _, _, middle, _ = removal_deck(0.01, 0.01, 0.08, cases=("recovery",))
+    stop = float(re.search(r"^\.tran \S+ (\S+)n", text, re.M).group(1)) - sequential.TAIL_NS
+    assert stop < middle + 1.5 and "removal_" not in text
+
+
+@pytest.mark.parametrize("lost", [None, *sequential.REMOVAL_COPIES])
+def test_removal_holds_only_where_every_copy_holds(flop, lost):
+    captures = {copy: 0 for copy in sequential.REMOVAL_COPIES}
+    values = {f"{copy}_{pin}_{kind}": (VDD if pin == "qn" else 0.0)
+              for copy in sequential.REMOVAL_COPIES for pin in ("q", "qn") for kind in ("peak", "end")}
+    if lost:
+        values[f"{lost}_q_peak"] = 0.2 * VDD
+    assert sequential.judge(flop, VDD, values, ["removal"], captures, 2.5, {}) == {"removal": lost is None}
+
+
+def test_removal_measure_missing_from_the_log_stops():
+    _, measures, optional, _, _, _ = removal_deck(0.01, 0.01, 0.08, cases=("removal",))
+    log = "\n".join(f"{name} = 1.0e-01" for name in measures if name != "removal_assert_qn_end")
+    with pytest.raises(CharError, match="removal_assert_qn_end"):
+        parse(log, measures, "removal", optional)
 
 
 # WAVEFORMS

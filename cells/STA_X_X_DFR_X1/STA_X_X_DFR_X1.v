@@ -26,7 +26,7 @@ module STA_X_X_DFR_X1 (D, CLK, RN, Q, QN);
     $width(posedge CLK, 0.1460);
     $width(negedge CLK, 0.1320);
     $recovery(posedge RN, posedge CLK, 0.0180);
-    $removal(posedge RN, posedge CLK, 0.0430);
+    $removal(posedge RN, posedge CLK, 0.0440);
     $width(negedge RN, 0.1350);
     (posedge CLK => (Q : D)) = (0.1628, 0.1366);
     (negedge RN => (Q : 1'b0)) = (0.1089);

@@ -8,6 +8,7 @@ from jedom.char.spice import TRIP_MIDDLE, CharError, header
 # Shares of VDD and of the relaxed delay within which an output counts as correct
 RAIL_BAND = 0.1
 DELAY_BAND = 0.1
+SETTLED_SHARE = 0.1
 
 RESOLUTION_NS = plan.RESOLUTION_PS / 1000
 EVALUATION_NS = 1.0
@@ -110,7 +111,8 @@ def width_passes(values, vdd):
 
 def setup_deck(spec, corner, netlist, setup, data_slew, time_step):
     """An evaluation with every data input high, a long precharge, and the first data
-    input falling with its 50% point the given time before the clock's next 50% rise."""
+    input falling with its 50% point the given time before the clock's next 50% rise. The
+    run goes on until the clock and the data edge have both ended and the cell has settled."""
     vdd = corner.vdd
     clock_slew, _, load = setup_conditions(spec)
     clock_edge, data_edge = ramp(clock_slew), ramp(data_slew)
@@ -119,7 +121,7 @@ def setup_deck(spec, corner, netlist, setup, data_slew, time_step):
     fall = rise + clock_edge + EVALUATION_NS + spec.settle_ns_per_pf * load
     again = max(fall + LONG_PRECHARGE_NS, fall + clock_edge + setup + data_edge)
     drop = again + clock_edge / 2 - setup - data_edge / 2
-    stop = again + clock_edge + EVALUATION_NS
+    stop = max(again + clock_edge, drop + data_edge) + EVALUATION_NS
 
     lines = [header(f"{spec.name} {falling} falls {setup:.4g} ns before {clock} rises, {corner.name}", corner, netlist)]
     lines += supplies(corner)
@@ -131,13 +133,18 @@ def setup_deck(spec, corner, netlist, setup, data_slew, time_step):
     lines.append(f"Cload {node(spec.outputs[0])} 0 {load:g}p")
     lines.append(f".tran {time_step:.4g}n {stop + TAIL_NS:.6g}n 0 {time_step:.4g}n")
     lines += [f".meas tran stale max v({node(spec.outputs[0])}) from={again:.6g}n to={stop:.6g}n",
-              f".meas tran dynamic min {probe(spec, 'dynamic')} from={again:.6g}n to={stop:.6g}n", ".end", ""]
-    return "\n".join(lines), ["stale", "dynamic"]
+              f".meas tran dynamic min {probe(spec, 'dynamic')} from={again:.6g}n to={stop:.6g}n",
+              f".meas tran stale_end find v({node(spec.outputs[0])}) at={stop:.6g}n",
+              f".meas tran dynamic_end find {probe(spec, 'dynamic')} at={stop:.6g}n", ".end", ""]
+    return "\n".join(lines), ["stale", "dynamic", "stale_end", "dynamic_end"]
 
 
 def setup_passes(values, vdd):
-    """The output stays at 0 and the dynamic node within its noise budget."""
-    return values["stale"] <= RAIL_BAND * vdd and values["dynamic"] >= (1 - RAIL_BAND) * vdd
+    """The output stays at 0 and the dynamic node within its noise budget, and both have
+    settled back within a tenth of their bands by the end."""
+    settled = SETTLED_SHARE * RAIL_BAND * vdd
+    return (values["stale"] <= RAIL_BAND * vdd and values["dynamic"] >= (1 - RAIL_BAND) * vdd
+            and values["stale_end"] <= settled and values["dynamic_end"] >= vdd - settled)
 
 
 # SEARCH

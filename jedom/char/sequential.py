@@ -10,6 +10,7 @@ from jedom.char.spice import TRIP_HIGH, TRIP_LOW, TRIP_MIDDLE, CharError, header
 # Shares of VDD and of the relaxed delay within which an output counts as correct
 RAIL_BAND = 0.1
 DELAY_BAND = 0.1
+SETTLED_SHARE = 0.1
 
 RESOLUTION_NS = plan.RESOLUTION_PS / 1000
 FIRST_BRACKET_NS = plan.FIRST_BRACKET_PS / 1000
@@ -133,8 +134,14 @@ def capture_passes(measured, relaxed, vdd, levels):
 
 
 def steady_passes(measured, vdd, levels):
-    """Every output stays within its band of its level: PIN_peak is its furthest excursion."""
-    return all(abs(measured[f"{pin}_peak"] - level * vdd) <= RAIL_BAND * vdd for pin, level in levels.items())
+    """Every output stays within its band of its level and has settled back within a tenth of
+    it by the end: PIN_peak is its furthest excursion and PIN_end its level at the end."""
+    for pin, level in levels.items():
+        if abs(measured[f"{pin}_peak"] - level * vdd) > RAIL_BAND * vdd:
+            return False
+        if abs(measured[f"{pin}_end"] - level * vdd) > SETTLED_SHARE * RAIL_BAND * vdd:
+            return False
+    return True
 
 
 # WAVEFORMS
@@ -282,10 +289,11 @@ def crossing_measures(deck, copy, levels, start, stop):
 
 
 def peak_measures(deck, copy, levels, start, stop):
-    """Each output's furthest excursion from its expected level."""
+    """Each output's furthest excursion from its expected level, and its level at the end."""
     for pin, level in levels.items():
-        kind = "min" if level else "max"
-        deck.measure(f"{copy.name}_{node(pin)}_peak", f"{kind} v({deck.net(copy, pin)}) from={start:.6g}n to={stop:.6g}n")
+        kind, net = "min" if level else "max", deck.net(copy, pin)
+        deck.measure(f"{copy.name}_{node(pin)}_peak", f"{kind} v({net}) from={start:.6g}n to={stop:.6g}n")
+        deck.measure(f"{copy.name}_{node(pin)}_end", f"find v({net}) at={stop:.6g}n")
 
 
 def captured(values, copy, levels, reference_ns):
@@ -296,6 +304,11 @@ def captured(values, copy, levels, reference_ns):
         found[f"{node(pin)}_delay"] = None if time is None else time - reference_ns * 1e-9
         found[f"{node(pin)}_end"] = values[f"{copy}_{node(pin)}_end"]
     return found
+
+
+def steady(values, copy, levels):
+    """A copy's outputs as steady_passes reads them."""
+    return {f"{node(pin)}_{kind}": values[f"{copy}_{node(pin)}_{kind}"] for pin in levels for kind in ("peak", "end")}
 
 
 def relaxed_capture(values, copy, levels, reference_ns, what):
@@ -596,6 +609,14 @@ def async_arcs(spec, corner, netlist, runner, leakage_pw, measured):
 DATA_CASES = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 ASYNC_CASES = ("recovery", "removal")
 
+# Recent histories of the removal copies, and their watch after the last input edge in
+# responses of the clock arcs. Near the removal limit the slave can resolve two
+# nanoseconds after the clock edge at the slow corner, long after the response.
+DATA_AHEAD_NS = 0.5
+ASSERT_AHEAD_NS = 1.0
+REMOVAL_COPIES = ("removal_rest", "removal_data", "removal_assert")
+WATCH_RESPONSES = 8
+
 
 def relaxed_name(level):
     return f"relaxed{level}"
@@ -658,37 +679,64 @@ def data_deck(spec, corner, netlist, data_slew, clock_slew, load, values, steppi
 
 
 def async_constraint_deck(spec, corner, netlist, pin_slew, clock_slew, load, values, stepping, relaxed=True):
-    """The asynchronous pin holds the forced state from the start and releases before one
-    clock edge: long before it in the relaxed copy, the recovery case's value before its
-    50% point and the removal case's value after it. The data pin holds the other state."""
+    """The asynchronous pin holds the forced state and releases before one clock edge: long
+    before it in the relaxed copy, the recovery case's value before its 50% point and the
+    removal case's value after it. The data pin holds the other state.
+
+    The removal case runs in three copies. One has rested since the start. The other two have a
+    recent history that leaves the cell still settling at the clock edge. In one the data pin
+    moves to the other state shortly before the edge. In the other that state is captured
+    first and the asynchronous pin asserted again shortly before the edge. Each is watched
+    until its outputs have settled, and the case passes where all three hold."""
     clock, data = spec.ff.clock, spec.ff.data[0]
     pin, active = spec.ff.asynchronous[0]
     state = forced_state(spec)
-    clock_duration, pin_duration = ramp(clock_slew), ramp(pin_slew)
+    clock_duration, pin_duration, sharp = ramp(clock_slew), ramp(pin_slew), ramp(spec.slews[0])
+    high = sharp + settle(spec, sharp, load)
     second = START_NS + pin_duration + RELAXED_NS
+    if "removal" in values:
+        # The pin asserts again ahead of the start of the clock edge or of its own release,
+        # whichever is first, so the outputs are back at the forced state when they are watched.
+        released_at = values["removal"] - pin_duration / 2
+        asserted = min(-clock_duration / 2, released_at) - ASSERT_AHEAD_NS - sharp / 2
+        second = max(second, START_NS + high + sharp + GAP_NS - asserted - clock_duration / 2)
     for case, value in values.items():
         ahead = value if case == "recovery" else -value
         second = max(second, START_NS + ahead + (pin_duration - clock_duration) / 2)
     middle = second + clock_duration / 2
     late = max([0.0] + [value if case == "removal" else -value for case, value in values.items()])
-    stop = middle + late + pin_duration + settle(spec, clock_duration, load)
+    time_step, reach, _ = stepping
+    watch = settle(spec, clock_duration, load)
+    if "removal" in values:
+        watch = max(watch, WATCH_RESPONSES * reach)
+    stop = middle + late + pin_duration + watch
 
     deck = Deck(spec, corner, netlist, f"{spec.name} {pin} recovery and removal, {pin} slew {pin_slew} ns, "
                 f"clock slew {clock_slew} ns, load {load} pF, {corner.name}")
     clock_wave = edge(second, clock_duration, 0, 1)
     releases = {relaxed_name(1 - state): START_NS} if relaxed else {}
-    releases.update({case: middle - value - pin_duration / 2 if case == "recovery" else middle + value - pin_duration / 2
-                     for case, value in values.items()})
+    if "recovery" in values:
+        releases["recovery"] = middle - values["recovery"] - pin_duration / 2
     for name, release in releases.items():
         deck.add(Copy(name, {data: 1 - state}, {clock: clock_wave, pin: edge(release, pin_duration, active, 1 - active)}, load))
+    moves = [(second, clock_duration)] + [(release, pin_duration) for name, release in releases.items() if name == "recovery"]
+    if "removal" in values:
+        released = edge(middle + released_at, pin_duration, active, 1 - active)
+        moved = middle - DATA_AHEAD_NS - sharp / 2
+        _, reset = start_up(spec)
+        deck.add(Copy("removal_rest", {data: 1 - state}, {clock: clock_wave, pin: released}, load))
+        deck.add(Copy("removal_data", {}, {clock: clock_wave, data: edge(moved, sharp, state, 1 - state),
+                                           pin: released}, load))
+        deck.add(Copy("removal_assert", {data: 1 - state},
+                      {clock: pulse(START_NS, sharp, high, 0, 1) + clock_wave,
+                       pin: reset + edge(middle + asserted, sharp, 1 - active, active) + released}, load))
+        moves += [(middle + released_at, pin_duration), (moved, sharp), (middle + asserted, sharp)]
     for copy in deck.copies:
-        if copy.name == "removal":
+        if copy.name in REMOVAL_COPIES:
             peak_measures(deck, copy, levels_of(spec, state), second, stop)
         else:
             crossing_measures(deck, copy, levels_of(spec, 1 - state), second, stop)
-    captures = {name: (state if name == "removal" else 1 - state) for name in releases}
-    time_step, reach, _ = stepping
-    moves = [(second, clock_duration)] + [(releases[case], pin_duration) for case in values]
+    captures = {copy.name: (state if copy.name in REMOVAL_COPIES else 1 - state) for copy in deck.copies}
     fine = windows_after(moves, reach)
     return deck.text(stop, time_step, fine), deck.measures, deck.optional, captures, middle, fine
 
@@ -703,11 +751,14 @@ def judge(spec, vdd, values, cases, captures, middle, relaxed):
     """Whether each searched case passes, against the relaxed capture of the level it captures."""
     passed = {}
     for case in cases:
-        levels = levels_of(spec, captures[case])
         if case == "removal":
-            peaks = {f"{node(pin)}_peak": values[f"{case}_{node(pin)}_peak"] for pin in levels}
-            passed[case] = steady_passes(peaks, vdd, names(levels))
+            held = []
+            for copy in REMOVAL_COPIES:
+                levels = levels_of(spec, captures[copy])
+                held.append(steady_passes(steady(values, copy, levels), vdd, names(levels)))
+            passed[case] = all(held)
         else:
+            levels = levels_of(spec, captures[case])
             passed[case] = capture_passes(captured(values, case, levels, middle), relaxed[captures[case]],
                                           vdd, names(levels))
     return passed

@@ -57,13 +57,13 @@ Inputs are monotonic while CLK is high. They may rise during evaluation and may 
 | corner | min_pulse_width_low | setup of a falling A or B |
 |---|---|---|
 | typ_1p20V_25C | 0.498 ns | -0.025 ns |
-| slow_1p08V_125C | 0.796 ns | -0.036 ns |
+| slow_1p08V_125C | 0.796 ns | -0.035 ns |
 | fast_1p32V_m40C | 0.348 ns | 0.082 ns |
 
 A negative setup means an input may still be falling when CLK rises, because the foot needs part of the clock edge before it discharges yb.
 
 - **Precharge width.** A low phase passes when, in one run, a copy whose A fell at the CLK fall has x and yb within 10% of VDD at the next CLK rise and its Y settled at 0, and a copy with A and B held high rises within 10% of its CLK to Y delay after a long precharge. The search runs at the tables' reference slew and load. The early side of that band binds. 30% short of the width the next evaluation is correct but 33% early at the typical corner, because a partly precharged yb discharges sooner.
-- **Setup.** An evaluation after a falling input has no output edge, so a point passes when Y stays within 10% of VSS and yb within its noise budget, 10% of VDD. The search takes a sharp clock and the lightest load, and both ends of the data slew range, because the slow data edge binds at the fast corner and the sharp one at the other two.
+- **Setup.** An evaluation after a falling input has no output edge, so a point passes when Y stays within 10% of VSS and yb within its noise budget, 10% of VDD, and both end within 1% of their levels. Each run lasts until 1 ns after the later of the CLK and data edges has ended, so a slow falling input is watched until the cell has settled. The search takes a sharp clock and the lightest load, and both ends of the data slew range, because the slow data edge binds at the fast corner and the sharp one at the other two.
 - **Second simulations.** `tests/test_domino.py` runs separate decks at the typical corner. The cell works at the Liberty width and the kept setup and is disturbed 30% short of each. An input falling 50 ps after the CLK fall leaves a correct next evaluation, and one falling 100 ps before it leaves Y high where the function gives 0.
 
 After a reset asserted with the clock parked, RN must stay low through at least one full CLK high phase, so that every domino cell precharges before the first capture. The `reset` bench runs this on a flop, domino, flop slice of extracted cells, and `signoff sim signoff/jedom.toml reset` read `reset.errors` = 0 at all three corners with RN held through one CLK high phase, and `reset.stale_captures` = 1 at each with RN released while CLK was still parked, where the first capture took the stale Y = 1.

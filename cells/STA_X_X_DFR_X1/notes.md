@@ -84,17 +84,18 @@ The sum of setup and hold, the window in which D must be still, is 80 ps for our
 
 | corner | setup rise, fall | hold rise, fall | recovery | removal | CLK high, low | RN low |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 51, 50 ps | 29, 30 ps | 18 ps | 43 ps | 146, 132 ps | 135 ps |
-| slow_1p08V_125C | 89, 83 ps | 49, 53 ps | 35 ps | 75 ps | 240, 213 ps | 216 ps |
+| typ_1p20V_25C | 51, 50 ps | 29, 30 ps | 18 ps | 44 ps | 146, 132 ps | 135 ps |
+| slow_1p08V_125C | 89, 83 ps | 49, 53 ps | 35 ps | 80 ps | 240, 213 ps | 216 ps |
 | fast_1p32V_m40C | 31, 30 ps | 20, 18 ps | 12 ps | 26 ps | 92, 83 ps | 86 ps |
 
 A search point passes when Q and QN reach their levels within 10% of VDD and each crosses within 10% of its delay with relaxed data at the same slews and load. Every search runs to 1 ps.
 
 - **Time step.** Q and QN regenerate their edges, so at a 1.5 ns clock slew they switch in 17 to 26 ps at the fast corner, as sharply as at 10 ps. A step taken from the input ramp misread those edges by up to 3.4 ps and moved the constraints by several picoseconds. The clock arcs therefore run a slew row at a time, each row stepping a tenth of the sharpest edge that the row before measured at its load. Every later run of the cell steps a tenth of the sharpest edge that the clock arcs measured at its load, 2.6, 4.2 and 1.7 ps at 0.5 fF at the typical, slow and fast corners. It steps that finely only over the input edges that can move an output, where ngspice's longest step is 1.3 times that, and at 20 ps where every input rests.
-- **Setup and hold.** One deck holds a relaxed copy for each data level and one copy for each case, so setup and hold of both data edges share each run. Recovery and removal of RN share runs in the same way. Removal passes when the outputs stay within 10% of their reset levels.
+- **Setup and hold.** One deck holds a relaxed copy for each data level and one copy for each case, so setup and hold of both data edges share each run. Recovery and removal of RN share runs in the same way.
+- **Removal.** The removal case runs in three copies. One has rested with D = 1 since the start. In the second, D rises 0.5 ns before the clock edge. The third captures D = 1 and has RN asserted again 1 ns before the clock edge starts, or before its own release starts where that comes first. A copy holds when Q and QN stay within 10% of their reset levels and end within 1% of them, and the case passes where all three hold. Near the limit the slave resolves late, up to 2 ns after the clock edge at the slow corner, so the copies are watched for eight responses of the clock arcs after the last input edge. That is 6.3, 9.0 and 4.6 ns at the typical, slow and fast corners.
 - **Slow data edges.** At 1.5 ns data slew the setup grows to 0.63 ns and the hold to 0.66 ns at the typical corner. A slow edge starts to move the master node long before its 50% point, so its whole ramp has to clear the clock edge.
 - **Bare window.** `tests/test_sequential.py` sweeps the setup of a rising D in a separate deck that prints CLK to Q at every step. The delay criterion gives 52 ps against 51 ps from `make`. A criterion that only asks for Q at its final level passes down to 0 ps, where CLK to Q is 589 ps against 163 ps relaxed.
-- **Second simulations.** The same tests sweep the hold of a rising D (29 ps, as `make` gives) and run separate decks at each Liberty width and 30% short of it. `tests/test_resimulation.py` runs the extracted cell at the fast corner with a uniform 0.5 ps step and holds the Liberty to 5% or 2 ps at 1.5 ns and 0.5 fF, for CLK to Q and QN and RN to QN, and for the hold of a rising D and the removal of RN with 1.5 ns on both pins, which the cell must meet one tolerance above the entry and miss one below. `signoff run signoff/jedom.toml` checks that the cell works at every sampled setup, hold, recovery and removal and is disturbed 30% short of each, at all three corners.
+- **Second simulations.** The same tests sweep the hold of a rising D (29 ps, as `make` gives) and run separate decks at each Liberty width and 30% short of it. `tests/test_resimulation.py` runs the extracted cell at the fast corner with a uniform 0.5 ps step and holds the Liberty to 5% or 2 ps at 1.5 ns and 0.5 fF, for CLK to Q and QN and RN to QN, and for the hold of a rising D and the removal of RN with 1.5 ns on both pins, which the cell must meet one tolerance above the entry and miss one below. It also runs the removal at the slow corner with 10 ps on both pins, after D rises 0.5 ns before the clock edge and after RN is asserted again 1 ns before it, at a uniform 1 ps step and watched for 6 ns. The reset must hold one tolerance above the entry and be lost one below. `signoff run signoff/jedom.toml` checks that the cell works at every sampled setup, hold, recovery and removal and is disturbed 30% short of each, at all three corners.
 
 ## Run count
 
