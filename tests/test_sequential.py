@@ -289,7 +289,7 @@ def test_removal_copies_carry_their_histories(pin_slew, clock_slew, removal):
         assert sequential.inside(fine, moved, moved)
 
 
-def test_removal_is_watched_eight_responses_after_its_last_edge():
+def test_removal_is_watched_four_responses_after_its_last_edge():
     text, _, _, _, middle, _ = removal_deck(0.01, 0.01, 0.08)
     stop = float(re.search(r"^\.tran \S+ (\S+)n", text, re.M).group(1)) - sequential.TAIL_NS
     assert stop == pytest.approx(middle + 0.08 + ramp_of(0.01) + sequential.WATCH_RESPONSES * STEPPING[1],

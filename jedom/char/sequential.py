@@ -615,7 +615,7 @@ ASYNC_CASES = ("recovery", "removal")
 DATA_AHEAD_NS = 0.5
 ASSERT_AHEAD_NS = 1.0
 REMOVAL_COPIES = ("removal_rest", "removal_data", "removal_assert")
-WATCH_RESPONSES = 8
+WATCH_RESPONSES = 4
 
 
 def relaxed_name(level):
