@@ -27,11 +27,11 @@ CONSTRAINT_SLEWS_PS = (10, 180, 1500)
 SETUP_SEARCHES = 2
 
 # CPU seconds of one transient run, user and system, from build/char/cost.json of `.ci/run`
-# on a clean clone of 20b441f under taskset -c 0,1, at three corners: 39.99 CPU s over 150
-# runs of the extracted STA_X_X_IN1_X2 and 2,264.55 CPU s over 769 of the extracted
+# on a clean clone of 2d31476 under taskset -c 0,1, at three corners: 71.88 CPU s over 150
+# runs of the extracted STA_X_X_IN1_X2 and 5,494.21 CPU s over 769 of the extracted
 # STA_X_X_DFR_X1. The flip-flop's searches run up to six copies of the cell in one deck and
 # step finely only over the input edges that can move an output.
-MEASURED_CPU_S = {"STA_X_X_IN1_X2": 0.27, "STA_X_X_DFR_X1": 2.94}
+MEASURED_CPU_S = {"STA_X_X_IN1_X2": 0.48, "STA_X_X_DFR_X1": 7.14}
 
 
 @dataclass(frozen=True)

@@ -92,7 +92,7 @@ A search point passes when Q and QN reach their levels within 10% of VDD and eac
 
 - **Time step.** Q and QN regenerate their edges, so at a 1.5 ns clock slew they switch in 17 to 26 ps at the fast corner, as sharply as at 10 ps. A step taken from the input ramp misread those edges by up to 3.4 ps and moved the constraints by several picoseconds. The clock arcs therefore run a slew row at a time, each row stepping a tenth of the sharpest edge that the row before measured at its load. Every later run of the cell steps a tenth of the sharpest edge that the clock arcs measured at its load, 2.6, 4.2 and 1.7 ps at 0.5 fF at the typical, slow and fast corners. It steps that finely only over the input edges that can move an output, where ngspice's longest step is 1.3 times that, and at 20 ps where every input rests.
 - **Setup and hold.** One deck holds a relaxed copy for each data level and one copy for each case, so setup and hold of both data edges share each run. Recovery and removal of RN share runs in the same way.
-- **Removal.** The removal case runs in three copies. One has rested with D = 1 since the start. In the second, D rises 0.5 ns before the clock edge. The third captures D = 1 and has RN asserted again 1 ns before the clock edge starts, or before its own release starts where that comes first. A copy holds when Q and QN stay within 10% of their reset levels and end within 1% of them, and the case passes where all three hold. Near the limit the slave resolves late, up to 2 ns after the clock edge at the slow corner, so the copies are watched for four responses of the clock arcs after the last input edge. That is 3.1, 4.5 and 2.3 ns at the typical, slow and fast corners.
+- **Removal.** The removal case runs in three copies. One has rested with D = 1 since the start. In the second, D rises 0.5 ns before the clock edge. The third captures D = 1 and has RN asserted again 1 ns before the clock edge starts, or before its own release starts where that comes first. A copy holds when Q and QN stay within 10% of their reset levels and end within 1% of them, and the case passes where all three hold. Near the limit the slave can resolve more than 2 ns after the clock edge at the slow corner, so the copies are watched after the last input edge for four times the clock arcs' response, their slowest delay at 0.5 fF with its 10% band plus two of their slowest transitions and 0.1 ns. That is 3.1, 4.5 and 2.3 ns at the typical, slow and fast corners.
 - **Slow data edges.** At 1.5 ns data slew the setup grows to 0.63 ns and the hold to 0.66 ns at the typical corner. A slow edge starts to move the master node long before its 50% point, so its whole ramp has to clear the clock edge.
 - **Bare window.** `tests/test_sequential.py` sweeps the setup of a rising D in a separate deck that prints CLK to Q at every step. The delay criterion gives 52 ps against 51 ps from `make`. A criterion that only asks for Q at its final level passes down to 0 ps, where CLK to Q is 589 ps against 163 ps relaxed.
 - **Second simulations.** The same tests sweep the hold of a rising D (29 ps, as `make` gives) and run separate decks at each Liberty width and 30% short of it. `tests/test_resimulation.py` runs the extracted cell at the fast corner with a uniform 0.5 ps step and holds the Liberty to 5% or 2 ps at 1.5 ns and 0.5 fF, for CLK to Q and QN and RN to QN, and for the hold of a rising D and the removal of RN with 1.5 ns on both pins, which the cell must meet one tolerance above the entry and miss one below. It also runs the removal at the slow corner with 10 ps on both pins, after D rises 0.5 ns before the clock edge and after RN is asserted again 1 ns before it, at a uniform 1 ps step and watched for 6 ns. The reset must hold one tolerance above the entry and be lost one below. `signoff run signoff/jedom.toml` checks that the cell works at every sampled setup, hold, recovery and removal and is disturbed 30% short of each, at all three corners.
@@ -101,4 +101,4 @@ A search point passes when Q and QN reach their levels within 10% of VDD and eac
 
 `make` took 769 transient runs for this cell at three corners, against 666 that `jedom/char/plan.py` counts for it. The typical corner's first row and column took 9 to 12 runs, within their seeded brackets. At the slow and fast corners their seeds take the typical corner's steps, and they took 6 to 12 runs against the 6 planned, most at 1.5 ns. Points inside the tables took 6 to 14 runs against the 6 planned, the most at 1.5 ns data slew, where the constraint bends away from the sum of its neighbours' steps.
 
-In `.ci/run` on a clean clone under `taskset -c 0,1` the same 769 runs took 2,264.55 CPU s, 2.94 s a run, which `jedom/char/plan.py` keeps beside its count.
+In `.ci/run` of 2d31476 on a clean clone under `taskset -c 0,1` the same 769 runs took 5,494.21 CPU s, 7.14 s a run, which `jedom/char/plan.py` keeps beside its count. The characteriser of d0a84dd, before the removal copies, and the present one ran side by side at the typical corner alone, on three cores each, while that CI held two others. The earlier one took 5.52 CPU s a run, against 2.94 s in the clean-clone CI of 20b441f, so the machine ran slower in these runs. The present one took 7.28 s a run, because its recovery and removal searches took 827 CPU s against 332.
