@@ -68,7 +68,7 @@ First review
      - 7 by 7 constraint tables at 1 ps needed about 56,000 runs, 260 CPU minutes against a 60-minute CI.
      - high
      - 3 by 3 constraint tables searched to 1 ps from seeded brackets, and a budget of 8,000 runs held by a test.
-     - ``jedom/char/plan.py`` and ``tests/test_plan.py``. A seeded search runs its seed and steps out from it. At the first corner the first row and column of a table get brackets as wide as the slew step. At the others their seeds take the first corner's steps and the plan counts narrow brackets. The plan counts 7,896 runs for the whole library at three corners, every seeded bracket holding its answer. ``make`` took 769 runs for STA_X_X_DFR_X1 against its planned 666, because points at 1.5 ns slew miss their narrow brackets. At that overrun the four flip-flops bring the library to about 8,440 runs. In ``build/char/cost.json`` of ``.ci/run`` on a clean clone of 2d31476 under ``taskset -c 0,1``, one run of the extracted inverter cost 0.48 CPU seconds and one of the extracted flip-flop 7.14, 5,494 CPU seconds over its 769 runs. STA_X_X_BU1_X4 and STA_X_X_TIE_X1 took 150 and 3 runs in ``make``, as the plan counts them.
+     - ``jedom/char/plan.py`` and ``tests/test_plan.py``. A seeded search runs its seed and steps out from it. At the first corner the first row and column of a table get brackets as wide as the slew step. At the others their seeds take the first corner's steps and the plan counts narrow brackets. The plan counts 7,896 runs for the whole library at three corners, every seeded bracket holding its answer. ``make`` took 769 runs for STA_X_X_DFR_X1 against its planned 666, because points at 1.5 ns slew miss their narrow brackets. At that overrun the four flip-flops bring the library to about 8,440 runs. In ``build/char/cost.json`` of ``.ci/run`` on a clean clone of 2d31476 under ``taskset -c 0,1``, one run of the extracted inverter cost 0.48 CPU seconds and one of the extracted flip-flop 7.14, 5,494 CPU seconds over its 769 runs, and the whole run took 4,432 s on a machine that ran the earlier characteriser about 1.9 times slower than before. STA_X_X_BU1_X4 and STA_X_X_TIE_X1 took 150 and 3 runs in ``make``, as the plan counts them.
      - open: the measured count runs over the plan, and the locked pending list has no row for a budget
    * - 10
      - The leakage ratio was 0/0 for cells without devices.
